@@ -1,0 +1,25 @@
+* ==============================================================================
+* fixture.sp  Channel with its pixel, column and loads
+* ==============================================================================
+.include cells/levra_cds.sp
+.include cells/levra_channel.sp
+.include benches/photodiode.sp
+.include benches/row_timing.sp
+
+.param vocm=0.8 test_en=0 fill=0 fill_next=0
+
+* pixel and column line
+xpd   pd 0                 levra_photodiode fill={fill} fill_next={fill_next} start={trow+1.6u}
+xpix  pd tx rst sel col vdd 0 levra_pixel
+cw_col col 0 2p
+
+* channel and its next stage
+xdut  col testp testn test_en az vocm ibias outp outn vdd 0 levra_channel
+cload_p outp 0 1p
+cload_n outn 0 1p
+
+* common-mode reference and test enable
+vvocm vocm_src 0 {vocm}
+rvocm vocm_src vocm 1k
+vten  ten_src  0 {test_en}
+rten  ten_src  test_en 1k

@@ -1,0 +1,35 @@
+* ==============================================================================
+* lag.sp  Full-scale row followed by a dark row
+* ==============================================================================
+.include benches/fixture.sp
+
+.param vdd=1.8 vrst=3.3 ibias=1u fill=1 fill_next=0
+
+* supplies and bias current
+vsupply vdd   0 {vdd}
+iibias  vdd   ibias {ibias}
+ribias  ibias 0 50meg
+cibias  ibias 0 0.5p
+
+* tester pins idle at VOCM
+vtestp  testp_src 0 {vocm}
+vtestn  testn_src 0 {vocm}
+rtestp  testp_src testp 1k
+rtestn  testn_src testn 1k
+
+* The dark row after a bright one is compared with a dark row after a dark one,
+* so the offset drops out and what is left is the lag, referred to the column.
+.control
+tran 2n 20.5u
+meas tran out_bright find v(outp,outn) at=10.3u
+meas tran out_dark   find v(outp,outn) at=20.3u
+alterparam fill=0
+reset
+tran 2n 20.5u
+meas tran out_dark_reference find v(outp,outn) at=20.3u
+let lag = 1000*abs(out_dark - out_dark_reference)/4
+let bright = 1000*out_bright/4
+echo "lag_mv = $&lag"
+echo "bright_mv = $&bright"
+.endc
+.end

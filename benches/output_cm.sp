@@ -1,0 +1,27 @@
+* ==============================================================================
+* output_cm.sp  Output common mode over the differential swing
+* ==============================================================================
+.include benches/fixture.sp
+
+.param vdd=1.8 vrst=3.3 test_en={vdd} ibias=1u
+.param tstep={trow+3.5u} dtest=0.125
+
+* supplies and bias current
+vsupply vdd   0 {vdd}
+iibias  vdd   ibias {ibias}
+ribias  ibias 0 50meg
+cibias  ibias 0 0.5p
+
+* tester ramp: output 0 to +1 V, down to -1 V, back to 0
+vtestp  testp_src 0 pwl(0 {vocm} {tstep} {vocm} {tstep+2u} {vocm-dtest} {tstep+5u} {vocm+dtest} {tstep+6.3u} {vocm})
+vtestn  testn_src 0 pwl(0 {vocm} {tstep} {vocm} {tstep+2u} {vocm+dtest} {tstep+5u} {vocm-dtest} {tstep+6.3u} {vocm})
+rtestp  testp_src testp 1k
+rtestn  testn_src testn 1k
+
+.tran 2n {trow+10u}
+.meas tran cm_high   max 'v(outp)/2+v(outn)/2-v(vocm)' from={trow+3.2u} to={trow+9.8u}
+.meas tran cm_low    min 'v(outp)/2+v(outn)/2-v(vocm)' from={trow+3.2u} to={trow+9.8u}
+.meas tran out_max   max v(outp,outn) from={trow+3.2u} to={trow+9.8u}
+.meas tran out_min   min v(outp,outn) from={trow+3.2u} to={trow+9.8u}
+.meas tran vocm_error_mv param='1000*max(abs(cm_high),abs(cm_low))'
+.end

@@ -1,0 +1,33 @@
+* ==============================================================================
+* photodiode.sp  Pinned photodiode bench model, charge well
+* ==============================================================================
+* fill is the signal of the first row as a fraction of full scale, and
+* fill_next that of the row after it. charge_full is the charge that moves
+* the column by about 250 mV at tt.
+.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1f
++ start=1.6u length=1.6u rowtime=10u edge=5n well=2f replica_current=100p
+
+* well
+cwell PD VSS {well}
+
+* photocurrent, one packet a row
+iphoto PD VSS pwl(0 0
++ {start}                 0
++ {start+edge}            {fill*charge_full/length}
++ {start+length}          {fill*charge_full/length}
++ {start+length+edge}     0
++ {start+rowtime}         0
++ {start+rowtime+edge}    {fill_next*charge_full/length}
++ {start+rowtime+length}  {fill_next*charge_full/length}
++ {start+rowtime+length+edge} 0)
+
+* empty-well level
+* The well starts where the transfer gate leaves it at the end of its pulse,
+* taken from a replica of that gate at its tail current. A dark row then moves
+* no charge, and a fixed pinning level would give either a dark charge or a
+* dead zone that changes with the corner.
+vreplica  gate  VSS   {vdd}
+xreplica  gate  gate  empty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ireplica  empty VSS   {replica_current}
+ranchor   PD    empty 1T
+.ends levra_photodiode

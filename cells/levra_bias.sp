@@ -1,0 +1,62 @@
+* ==============================================================================
+* levra_bias.sp  Bias generator, wide-swing cascode gates
+* ==============================================================================
+.subckt levra_bias IBIAS VDD VSS VBP VBPC VBN VBNC VBCOL VBCOLC
+
+* ------------------------------------------------------------------------------
+* Input diode, column source gate
+* ------------------------------------------------------------------------------
+* The series poly keeps the pin's own capacitance off the column gate.
+xrin    IBIAS  VBCOL  VSS sky130_fd_pr__res_xhigh_po_0p35 l=2
+xcol    VBCOL  VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+cw_col  VBCOL  VSS    5f
+
+* ------------------------------------------------------------------------------
+* PMOS cascode gate, self-cascode stack at 0.5 uA
+* ------------------------------------------------------------------------------
+* The sink hangs on VBCOL alone, so every other branch starts from IBIAS
+* and the generator has no zero-current state.
+xpcs    VBPC   VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1     l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xpct    pcx    VBPC   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42  l=3   ad=0.122 as=0.122 pd=1.42   ps=1.42
+xpcd    VBPC   VBPC   pcx  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as=0.387 pd=3.246  ps=3.246
+cw_pc   VBPC   VSS    5f
+
+* ------------------------------------------------------------------------------
+* PMOS source gate, cascoded diode at 1 uA
+* ------------------------------------------------------------------------------
+* VBP is taken from the cascode drain, so the reference sits at the loads'
+* Vds. It is two thirds of a unit, and the scale error it leaves is shared by
+* every PMOS source and, through the sink reference, by every sink.
+xpsi    VBP    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xpsr    psx    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=5     l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
+xpsc    VBP    VBPC   psx  VDD sky130_fd_pr__pfet_01v8 w=2.5   l=1   ad=0.725 as=0.725 pd=5.58   ps=5.58
+cw_ps   VBP    VSS    5f
+
+* ------------------------------------------------------------------------------
+* NMOS cascode gate, self-cascode stack at 0.5 uA
+* ------------------------------------------------------------------------------
+xncs1   ncs    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=2.667 l=2   ad=0.773 as=0.773 pd=5.914  ps=5.914
+xncs2   VBNC   VBPC   ncs  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as=0.387 pd=3.246  ps=3.246
+xncd    VBNC   VBNC   ncx  VSS sky130_fd_pr__nfet_01v8 w=0.667 l=1   ad=0.193 as=0.193 pd=1.914  ps=1.914
+xnct    ncx    VBNC   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42  l=3   ad=0.122 as=0.122 pd=1.42   ps=1.42
+cw_nc   VBNC   VSS    5f
+
+* ------------------------------------------------------------------------------
+* NMOS sink gate, one unit of each stack at 1.5 uA
+* ------------------------------------------------------------------------------
+xnss1   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnss2   VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xnsc    VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnsr    nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
+cw_ns   VBN    VSS    5f
+
+* ------------------------------------------------------------------------------
+* Column cascode gate, self-cascode stack at 0.5 uA
+* ------------------------------------------------------------------------------
+xccs1   ccs    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=2.667 l=2   ad=0.773 as=0.773 pd=5.914  ps=5.914
+xccs2   VBCOLC VBPC   ccs  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as=0.387 pd=3.246  ps=3.246
+xccd    VBCOLC VBCOLC ccx  VSS sky130_fd_pr__nfet_01v8 w=0.667 l=0.5 ad=0.193 as=0.193 pd=1.914  ps=1.914
+xcct    ccx    VBCOLC VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42  l=3   ad=0.122 as=0.122 pd=1.42   ps=1.42
+cw_cc   VBCOLC VSS    5f
+
+.ends levra_bias
