@@ -19,10 +19,10 @@ rtestp  testp_src testp 1k
 rtestn  testn_src testn 1k
 
 .tran 2n {trow+10u}
-.meas tran out_held  find v(outp,outn)   at={trow+3.4u}
-.meas tran out_read  find v(outp,outn)   at={trow+9.8u}
-.meas tran in_held   find v(testp,testn) at={trow+3.4u}
-.meas tran in_read   find v(testp,testn) at={trow+9.8u}
+.meas tran out_held  find par('v(outp)-v(outn)')   at={trow+3.4u}
+.meas tran out_read  find par('v(outp)-v(outn)')   at={trow+9.8u}
+.meas tran in_held   find par('v(testp)-v(testn)') at={trow+3.4u}
+.meas tran in_read   find par('v(testp)-v(testn)') at={trow+9.8u}
 .meas tran gain      param='(out_read-out_held)/(in_held-in_read)'
 .meas tran swing     param='out_read-out_held'
 .end

@@ -21,10 +21,11 @@ rtestn  testn_src testn 1k
 * the reset sample and the read. The second run is the review's 10 % signal.
 .control
 tran 2n 10.5u
+let vod = v(outp) - v(outn)
 meas tran col_held find v(col)       at=3.9u
 meas tran col_read find v(col)       at=10.3u
-meas tran out_held find v(outp,outn) at=3.9u
-meas tran out_read find v(outp,outn) at=10.3u
+meas tran out_held find vod at=3.9u
+meas tran out_read find vod at=10.3u
 let gain = (out_read - out_held)/(col_held - col_read)
 let swing_mv = 1000*(col_held - col_read)
 echo "gain = $&gain"
@@ -33,10 +34,11 @@ echo "col_swing_mv = $&swing_mv"
 alterparam fill=0.1
 reset
 tran 2n 10.5u
+let vod = v(outp) - v(outn)
 meas tran col_held_low find v(col)       at=3.9u
 meas tran col_read_low find v(col)       at=10.3u
-meas tran out_held_low find v(outp,outn) at=3.9u
-meas tran out_read_low find v(outp,outn) at=10.3u
+meas tran out_held_low find vod at=3.9u
+meas tran out_read_low find vod at=10.3u
 let gain_low = (out_read_low - out_held_low)/(col_held_low - col_read_low)
 let swing_low_mv = 1000*(col_held_low - col_read_low)
 echo "gain_low = $&gain_low"

@@ -21,12 +21,14 @@ rtestn  testn_src testn 1k
 * so the offset drops out and what is left is the lag, referred to the column.
 .control
 tran 2n 20.5u
-meas tran out_bright find v(outp,outn) at=10.3u
-meas tran out_dark   find v(outp,outn) at=20.3u
+let vod = v(outp) - v(outn)
+meas tran out_bright find vod at=10.3u
+meas tran out_dark   find vod at=20.3u
 alterparam fill=0
 reset
 tran 2n 20.5u
-meas tran out_dark_reference find v(outp,outn) at=20.3u
+let vod = v(outp) - v(outn)
+meas tran out_dark_reference find vod at=20.3u
 let lag = 1000*abs(out_dark - out_dark_reference)/4
 let bright = 1000*out_bright/4
 echo "lag_mv = $&lag"

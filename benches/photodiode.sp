@@ -4,7 +4,7 @@
 * fill is the signal of the first row as a fraction of full scale, and
 * fill_next that of the row after it. charge_full is the charge that moves
 * the column by about 250 mV at tt.
-.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1f
+.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1.25f
 + start=1.6u length=1.6u rowtime=10u edge=5n well=2f replica_current=100p
 
 * well
@@ -22,12 +22,14 @@ iphoto PD VSS pwl(0 0
 + {start+rowtime+length+edge} 0)
 
 * empty-well level
-* The well starts where the transfer gate leaves it at the end of its pulse,
-* taken from a replica of that gate at its tail current. A dark row then moves
-* no charge, and a fixed pinning level would give either a dark charge or a
-* dead zone that changes with the corner.
+* The well is emptied to the level that the transfer gate leaves, taken from a
+* replica of that gate at its tail current, while the row is in reset. The
+* anchor is a switch because a fixed resistor high enough to hold the packet
+* loses to gmin across the junctions and leaves a dark charge.
 vreplica  gate  VSS   {vdd}
 xreplica  gate  gate  empty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 ireplica  empty VSS   {replica_current}
-ranchor   PD    empty 1T
+vpin      pin   VSS   pulse(0 1 {start-1.4u} {edge} {edge} {1u-edge} {rowtime})
+spin      PD    empty pin VSS pinning
+.model pinning sw vt=0.5 vh=0 ron=1meg roff=1e15
 .ends levra_photodiode
