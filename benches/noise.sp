@@ -49,11 +49,39 @@ vtestn testn 0 {vocm}
 btemp  temp_probe 0 v=temper
 rtemp  temp_probe 0 1meg
 
+* ------------------------------------------------------------------------------
+* Estimate
+* ------------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the clocked channel is estimated.
+* The gain-phase output noise from .noise, integrated from the double-sampling
+* corner, counts twice because the reset and signal samples each carry it, and
+* is referred to the column by the gain of 4. The kT/C charge that each amplifier
+* input keeps when AZ opens is referred to the column through Cs. The reset
+* device is on here for the operating point, so its noise (removed by the double
+* sampling) is kept in the sum, which makes the estimate high, not low. The
+* thick-oxide devices' output noise is printed because the kit can make it
+* negative at some corners, which would make the estimate read low.
 .control
+set num_threads=1
 op
 let kelvin = v(temp_probe) + 273.15
+set kelvin_value = "$&kelvin"
 noise v(outp,outn) vvocm dec 20 23k 1g 1
 setplot noise2
-print all
+let kelvin = $kelvin_value
+let cs = 1e-12
+let cf = 0.25e-12
+let cin = 0.3e-12
+let gain_nominal = cs/cf
+let select_uv = 1e6*onoise_total.m.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5
+let reset_uv = 1e6*onoise_total.m.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5
+let gain_phase_uv = 1e6*onoise_total/gain_nominal
+let ktc_uv = 1e6*sqrt(2*1.380649e-23*kelvin*(cs + cf + cin))/cs
+let column_noise_uv = sqrt(2*gain_phase_uv^2 + ktc_uv^2)
+echo "gain_phase_uv = $&gain_phase_uv"
+echo "ktc_uv = $&ktc_uv"
+echo "select_out_uv = $&select_uv"
+echo "reset_out_uv = $&reset_uv"
+echo "column_noise_uv = $&column_noise_uv"
 .endc
 .end

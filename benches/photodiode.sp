@@ -4,7 +4,7 @@
 * fill is the signal of the first row as a fraction of full scale, and
 * fill_next that of the row after it. charge_full is the charge that moves
 * the column by about 250 mV at tt.
-.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1.25f
+.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1.05f
 + start=1.6u length=1.6u rowtime=10u edge=5n well=2f replica_current=100p
 
 * well
