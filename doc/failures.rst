@@ -1,0 +1,69 @@
+.. =============================================================================
+.. failures.rst  Design failures met and their fixes
+.. =============================================================================
+
+Design failures
+===============
+
+Each failure met while the channel was built is given with its cause and its fix.
+All were found on the schematic at the typical corner unless another corner is named.
+
+1. Regular-Vt transmission gate dead at ss_cold
+-----------------------------------------------
+
+A first transmission gate of nfet_01v8 and pfet_01v8 devices could not pass a node
+at 0.8 V at 1.62 V and -40 C, so the CDS output held the previous row. The cause
+is the gate drive that the design review predicts (finding R2). Every CDS switch is
+now a gate of nfet_01v8_lvt and pfet_01v8_lvt devices, and the switch bench prints
+its on-resistance from 0.3 to 1.3 V at every corner.
+
+2. Photodiode pulled to half its reset level by gmin
+----------------------------------------------------
+
+The photodiode model held its reset level through a 1 TOhm anchor, and ngspice's
+gmin from every node to ground divided that down, so the diode started a row at
+0.65 V and the dark row carried a large false signal. The model now pins the
+diode node with an ideal bench switch that is closed only while RST is high, and
+open otherwise.
+
+3. Photodiode charge too large for the column
+---------------------------------------------
+
+At 1.25 fC of full-scale charge the column swung by 301 mV, beyond the 250 mV that
+the channel budgets at a 1 V differential output. The full-scale charge is now
+1.05 fC.
+
+4. Differential probe refused in a control-block measure
+--------------------------------------------------------
+
+``meas tran ... find v(outp,outn)`` fails inside a ``.control`` block. The
+differential output is now taken as a vector first (``let vod = v(outp) - v(outn)``),
+and ``.meas`` lines outside the control block use ``par('v(outp)-v(outn)')``.
+
+5. Comment line without its star
+--------------------------------
+
+A comment line in the noise bench lacked its leading ``*`` and ngspice stopped with
+a fatal error on an unknown device. Every comment line of a deck begins with ``* ``.
+
+6. Parameter named ln
+---------------------
+
+A subcircuit parameter named ``ln`` clashed with the natural logarithm in ngspice's
+expression parser, and every expression using it was evaluated as the function.
+The parameter was renamed.
+
+7. A measure line read as a figure
+----------------------------------
+
+A ``meas`` in a control block prints its result as ``name = value``, the same form
+as a figure, so an intermediate measure that took a figure's name was read as the
+figure. Intermediate measures now take names of their own, and each figure is
+printed once by ``echo``.
+
+8. Runs of one bench colliding in one folder
+--------------------------------------------
+
+Two runs of the same bench at different corners, started at once into the default
+output folder, overwrote each other's decks. Runs started together take their own
+``--out`` folder.
