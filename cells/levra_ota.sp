@@ -187,6 +187,22 @@ xeqp_mid_p legp10  AZB     VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 a
 xeqn_mid_n legn10  AZ      VCMS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xeqp_mid_n legn10  AZB     VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Half-length dummies on the detector side of every switch, on the opposite
+* phase. Without them the channel charge released when AZ opens sits on the
+* bypass capacitors, and the loop restores VCMS by moving the outputs about 35 mV.
+xdn_out_p  VCMS    AZB     VCMS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_out_p  VCMS    AZ      VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_out_n  VCMS    AZB     VCMS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_out_n  VCMS    AZ      VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_mid_p1 legp10  AZB     legp10  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_mid_p1 legp10  AZ      legp10  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_mid_p2 VCMS    AZB     VCMS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_mid_p2 VCMS    AZ      VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_mid_n1 legn10  AZB     legn10  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_mid_n1 legn10  AZ      legn10  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_mid_n2 VCMS    AZB     VCMS    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp_mid_n2 VCMS    AZ      VCMS    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------

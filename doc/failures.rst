@@ -67,3 +67,17 @@ printed once by ``echo``.
 Two runs of the same bench at different corners, started at once into the default
 output folder, overwrote each other's decks. Runs started together take their own
 ``--out`` folder.
+
+9. Output common mode 35 mV high after auto-zero
+------------------------------------------------
+
+In the gain phase both outputs sat about 36 mV above VOCM (output_cm, 40.7 mV
+against the 30 mV limit), although VCMS was within 1 mV of VOCM. The channel
+charge of the detector's equalising switches, released when AZ opens, lands on the
+bypass capacitors and the leg midpoints. The loop then restores VCMS by moving the
+outputs by that charge over the bypass capacitance, and the error drains only
+through the legs, with a time constant of about 15 us. With the switches removed
+the error fell to 0.3 mV, which confirmed the cause. Half-length dummies of both
+types, on the opposite phase, now sit on the detector side of every equalising
+switch. They leave the on-resistance that the design review sets unchanged, and the
+error is 0.6 mV at tt (run ``output_cm``, schematic).
