@@ -20,6 +20,7 @@ rtestn  testn_src testn 1k
 * The gain is the output step over the column step, both taken between the end of
 * the reset sample and the read. The second run is the review's 10 % signal.
 .control
+set num_threads=1
 tran 2n 10.5u
 let vod = v(outp) - v(outn)
 meas tran col_held find v(col)       at=3.9u

@@ -6,10 +6,11 @@
 .include benches/photodiode.sp
 .include benches/row_timing.sp
 
-.param vocm=0.8 test_en=0 fill=0 fill_next=0
+.param vocm=0.8 test_en=0 fill=0 fill_next=0 fill_third=0 ramp=0
 
 * pixel and column line
-xpd   pd 0                 levra_photodiode fill={fill} fill_next={fill_next} start={trow+1.6u}
+xpd   pd 0                 levra_photodiode fill={fill} fill_next={fill_next}
++     fill_third={fill_third} start={trow+1.6u}
 xpix  pd tx rst sel col vdd 0 levra_pixel
 cw_col col 0 2p
 
@@ -19,7 +20,8 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 * common-mode reference and test enable
-vvocm vocm_src 0 {vocm}
+* With ramp=1 VOCM rises from zero with the supply, until the first row.
+vvocm vocm_src 0 pwl(0 {vocm*(1-ramp)} {trow} {vocm})
 rvocm vocm_src vocm 1k
 vten  ten_src  0 {test_en}
 rten  ten_src  test_en 1k

@@ -20,17 +20,21 @@ rtestn  testn_src testn 1k
 * The dark row after a bright one is compared with a dark row after a dark one,
 * so the offset drops out and what is left is the lag, referred to the column.
 .control
+set num_threads=1
 tran 2n 20.5u
 let vod = v(outp) - v(outn)
 meas tran out_bright find vod at=10.3u
 meas tran out_dark   find vod at=20.3u
+* the next run opens a new plot, so the values are kept as strings
+set out_bright_value = "$&out_bright"
+set out_dark_value = "$&out_dark"
 alterparam fill=0
 reset
 tran 2n 20.5u
 let vod = v(outp) - v(outn)
 meas tran out_dark_reference find vod at=20.3u
-let lag = 1000*abs(out_dark - out_dark_reference)/4
-let bright = 1000*out_bright/4
+let lag = 1000*abs($out_dark_value - out_dark_reference)/4
+let bright = 1000*$out_bright_value/4
 echo "lag_mv = $&lag"
 echo "bright_mv = $&bright"
 .endc

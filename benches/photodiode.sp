@@ -1,10 +1,10 @@
 * ==============================================================================
 * photodiode.sp  Pinned photodiode bench model, charge well
 * ==============================================================================
-* fill is the signal of the first row as a fraction of full scale, and
-* fill_next that of the row after it. charge_full is the charge that moves
-* the column by about 250 mV at tt.
-.subckt levra_photodiode PD VSS fill=0 fill_next=0 charge_full=1.05f
+* fill, fill_next and fill_third are the signals of the first three rows as
+* fractions of full scale. charge_full is the charge that moves the column by
+* about 250 mV at tt.
+.subckt levra_photodiode PD VSS fill=0 fill_next=0 fill_third=0 charge_full=1.05f
 + start=1.6u length=1.6u rowtime=10u edge=5n well=2f replica_current=100p
 
 * well
@@ -12,14 +12,18 @@ cwell PD VSS {well}
 
 * photocurrent, one packet a row
 iphoto PD VSS pwl(0 0
-+ {start}                 0
-+ {start+edge}            {fill*charge_full/length}
-+ {start+length}          {fill*charge_full/length}
-+ {start+length+edge}     0
-+ {start+rowtime}         0
-+ {start+rowtime+edge}    {fill_next*charge_full/length}
-+ {start+rowtime+length}  {fill_next*charge_full/length}
-+ {start+rowtime+length+edge} 0)
++ {start}                         0
++ {start+edge}                    {fill*charge_full/length}
++ {start+length}                  {fill*charge_full/length}
++ {start+length+edge}             0
++ {start+rowtime}                 0
++ {start+rowtime+edge}            {fill_next*charge_full/length}
++ {start+rowtime+length}          {fill_next*charge_full/length}
++ {start+rowtime+length+edge}     0
++ {start+2*rowtime}               0
++ {start+2*rowtime+edge}          {fill_third*charge_full/length}
++ {start+2*rowtime+length}        {fill_third*charge_full/length}
++ {start+2*rowtime+length+edge}   0)
 
 * empty-well level
 * The well is emptied to the level that the transfer gate leaves, taken from a

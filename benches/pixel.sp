@@ -40,12 +40,18 @@ rrowtx  tx_src tx 1k
 * the drain of the pixel follower still on VDD.
 .control
 set num_threads=1
-save v(col) v(xpix.fd) v(sel_src) v(xcolsrc.mid) @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(col) v(xpix.fd) v(sel_src) v(vdd) v(xcolsrc.mid) @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 
 tran 1n 3u
+meas tran fd_in_reset find v(xpix.fd) at=1.15u
 meas tran fd_reset  find v(xpix.fd) at=2.9u
 meas tran col_reset find v(col)     at=2.9u
 meas tran rail      find v(sel_src) at=2.9u
+meas tran supply    find v(vdd)     at=1.15u
+let fd_hard_reset = 1000*(supply - fd_in_reset)
+let feedthrough = 1000*(fd_in_reset - fd_reset)
+set fd_hard_reset_value = "$&fd_hard_reset"
+set feedthrough_value = "$&feedthrough"
 let fd_dark = fd_reset - 0.02
 let fd_mid_high = fd_reset - 0.24
 let fd_mid_low = fd_reset - 0.26
@@ -81,6 +87,8 @@ let colsrc_sink_margin_mv = 1000*sink_low
 let col_low_v = col_low
 echo "col_reset_v = $col_reset_value"
 echo "fd_reset_v = $fd_reset_value"
+echo "fd_hard_reset_mv = $fd_hard_reset_value"
+echo "feedthrough_mv = $feedthrough_value"
 echo "slope_dark = $&slope_dark"
 echo "slope_mid = $&slope_mid"
 echo "slope_ratio = $&slope_ratio"

@@ -19,6 +19,7 @@ rtestp  testp_src testp 1k
 rtestn  testn_src testn 1k
 
 .control
+set num_threads=1
 * differential step, then all of it on TESTP with TESTN held at VOCM
 tran 2n 10.5u
 wrdata settle_diff.txt v(outp,outn)

@@ -56,6 +56,7 @@ rhold_outn hold_outn outn 1k
 xcds col testp testn test_en az vocm inp inn outp outn vdd 0 levra_cds
 
 .control
+set num_threads=1
 save v(a) v(b) i(vhold_inn)
 
 * resistance sweep

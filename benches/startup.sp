@@ -1,0 +1,102 @@
+* ==============================================================================
+* startup.sp  Power-up and the first three rows
+* ==============================================================================
+.include benches/fixture.sp
+
+.param vdd=1.8 vrst=3.3 ibias=1u fill=1 fill_next=1 fill_third=1
+.param prephase=0 trow=1u ramp=1
+
+* supplies and bias current, ramped from zero until the first row
+vsupply vdd   0 pwl(0 0 {trow} {vdd})
+iibias  vdd   ibias pwl(0 0 {trow} {ibias})
+ribias  ibias 0 50meg
+cibias  ibias 0 0.5p
+
+* tester pins idle at VOCM
+vtestp  testp_src 0 pwl(0 0 {trow} {vocm})
+vtestn  testn_src 0 pwl(0 0 {trow} {vocm})
+rtestp  testp_src testp 1k
+rtestn  testn_src testn 1k
+
+* ------------------------------------------------------------------------------
+* Three full-scale rows from power-up
+* ------------------------------------------------------------------------------
+* Row n starts at 1 us + (n - 1) x 10 us. Each gain is the output step over the
+* column step between the end of the reset sample and the read. The common-mode
+* error is taken at the end of each AZ phase and again just before the read.
+.control
+set num_threads=1
+
+* power-up and three rows
+save v(outp) v(outn) v(vocm) v(col)
+tran 2n 31u
+let vod = v(outp) - v(outn)
+let cm_error = (v(outp) + v(outn))/2 - v(vocm)
+
+* row 1
+meas tran col_held_1  find v(col)    at=4.4u
+meas tran col_read_1  find v(col)    at=10.8u
+meas tran out_held_1  find vod       at=4.4u
+meas tran out_read_1  find vod       at=10.8u
+meas tran az_error_1  find cm_error  at=3.95u
+meas tran rd_error_1  find cm_error  at=10.8u
+
+* row 2
+meas tran col_held_2  find v(col)    at=14.4u
+meas tran col_read_2  find v(col)    at=20.8u
+meas tran out_held_2  find vod       at=14.4u
+meas tran out_read_2  find vod       at=20.8u
+meas tran az_error_2  find cm_error  at=13.95u
+meas tran rd_error_2  find cm_error  at=20.8u
+
+* row 3
+meas tran col_held_3  find v(col)    at=24.4u
+meas tran col_read_3  find v(col)    at=30.8u
+meas tran out_held_3  find vod       at=24.4u
+meas tran out_read_3  find vod       at=30.8u
+meas tran az_error_3  find cm_error  at=23.95u
+meas tran rd_error_3  find cm_error  at=30.8u
+
+let gain_1 = (out_read_1 - out_held_1)/(col_held_1 - col_read_1)
+let gain_2 = (out_read_2 - out_held_2)/(col_held_2 - col_read_2)
+let gain_3 = (out_read_3 - out_held_3)/(col_held_3 - col_read_3)
+let swing_1 = 1000*(col_held_1 - col_read_1)
+let swing_2 = 1000*(col_held_2 - col_read_2)
+let swing_3 = 1000*(col_held_3 - col_read_3)
+let az_1 = 1000*az_error_1
+let az_2 = 1000*az_error_2
+let az_3 = 1000*az_error_3
+let read_1 = 1000*rd_error_1
+let read_2 = 1000*rd_error_2
+let read_3 = 1000*rd_error_3
+echo "gain_row1 = $&gain_1"
+echo "gain_row2 = $&gain_2"
+echo "gain_row3 = $&gain_3"
+echo "col_swing_row1_mv = $&swing_1"
+echo "col_swing_row2_mv = $&swing_2"
+echo "col_swing_row3_mv = $&swing_3"
+echo "cm_az_row1_mv = $&az_1"
+echo "cm_az_row2_mv = $&az_2"
+echo "cm_az_row3_mv = $&az_3"
+echo "cm_read_row1_mv = $&read_1"
+echo "cm_read_row2_mv = $&read_2"
+echo "cm_read_row3_mv = $&read_3"
+
+* settling of the common mode
+* The settling time runs from the end of the ramp to the last sample outside
+* 30 mV within the first row, and is zero if there is none. The largest step is
+* 2 ns, which bounds its error. A common mode still outside at the end of the
+* row has no settling time, so then nothing is printed under the figure's name.
+* Later rows are judged by their sampled errors above, because every AZ edge
+* carries a switching transient of a few nanoseconds.
+let outside = abs(cm_error) gt 0.03
+meas tran row1_end_error find cm_error at=10.99u
+let late = vecmax(time*outside*(time lt 11e-6)) - 1e-6
+let settle = 1e6*late*(late gt 0)
+if abs(row1_end_error) gt 0.03
+  echo "startup: the output common mode is still outside 30 mV of VOCM at the end of the first row"
+else
+  echo "settle_us = $&settle"
+end
+.endc
+.end
