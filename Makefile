@@ -4,6 +4,8 @@
 CONFIG  ?= signoff/levra.toml
 CORNER  ?= tt
 SIM      = signoff sim $(CONFIG)
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 BENCHES = cds_gain ota_ac settling stability output_cm noise power offset channel startup \
           switch pixel lag
@@ -21,13 +23,15 @@ $(BENCHES):
 # ------------------------------------------------------------------------------
 # Whole sign-off and tests
 # ------------------------------------------------------------------------------
-test: unit signoff pending
+test: unit pending signoff
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
+# every configuration in signoff/, stopping at the first that fails
 signoff:
-	signoff run $(CONFIG)
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"
@@ -44,7 +48,7 @@ review:
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) startup --corner $$c; done | tee $(REVIEW)/startup.txt
 	for c in tt ss_cold; do $(SIM) pixel --corner $$c; done                  | tee $(REVIEW)/pixel.txt
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) channel --corner $$c; done | tee $(REVIEW)/channel.txt
-	for c in tt ss_cold ss_hot ff_cold; do $(SIM) ota_ac --corner $$c --schematic; done | tee $(REVIEW)/ota_ac.txt
+	for c in tt ss_cold ss_hot ff_cold; do $(SIM) ota_ac --corner $$c; done | tee $(REVIEW)/ota_ac.txt
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) stability --corner $$c; done | tee $(REVIEW)/stability.txt
-	$(SIM) settling --corner ss_cold | tee $(REVIEW)/settling.txt
+	for c in ss_cold ss_hot; do $(SIM) settling --corner $$c; done          | tee $(REVIEW)/settling.txt
 	$(SIM) lag --corner ss_cold      | tee $(REVIEW)/lag.txt
