@@ -22,14 +22,14 @@ its on-resistance from 0.3 to 1.3 V at every corner.
 
 The photodiode model held its reset level through a 1 TOhm anchor, and ngspice's
 gmin from every node to ground divided that down, so the diode started a row at
-0.65 V and the dark row carried a large false signal. The model now pins the
+0.65 V (run ``channel``) and the dark row carried a large false signal. The model now pins the
 diode node with an ideal bench switch that is closed only while RST is high, and
 open otherwise.
 
 3. Photodiode charge too large for the column
 ---------------------------------------------
 
-At 1.25 fC of full-scale charge the column swung by 301 mV, beyond the 250 mV that
+At 1.25 fC of full-scale charge the column swung by 301 mV (run ``channel``), beyond the 250 mV that
 the channel budgets at a 1 V differential output. The full-scale charge is now
 1.05 fC.
 
@@ -81,3 +81,31 @@ the error fell to 0.3 mV, which confirmed the cause. Half-length dummies of both
 types, on the opposite phase, now sit on the detector side of every equalising
 switch. They leave the on-resistance that the design review sets unchanged, and the
 error is 0.6 mV at tt (run ``output_cm``, schematic).
+
+10. Values lost between analyses
+--------------------------------
+
+The lag and OTA gain benches computed a figure from vectors of two analyses, and
+ngspice refused it, because every analysis opens a new plot and a ``let`` finds
+only the vectors of the current one. Values needed by a later analysis are now
+kept as strings with ``set`` and put back into the expression.
+
+11. Column at zero in the pixel's DC sweep
+------------------------------------------
+
+The pixel bench swept the reset rail in a DC analysis to trace the column against
+the diffusion, and the column stayed at zero. A DC analysis takes each PWL source
+at time zero, where SEL is still low, so the pixel was never selected. A series
+source on the SEL rail is set to the rail's level before the sweep.
+
+12. Start-up figure set by the AZ edge of a later row
+-----------------------------------------------------
+
+The first start-up bench counted the settling time to the last sample outside
+30 mV over three rows, and gave 20.2 us at every corner (run ``startup``). The
+common mode had settled within 1.4 to 2.6 us. What the figure found was a
+switching transient of 1 to 3 ns, up to 83 mV at ff_cold, when AZ closes at the
+start of the third row and the full-scale output collapses onto the OTA input. The
+settling time is now taken within the first row, as the specification defines it
+(within one row time), and later rows are judged by their common-mode error at the
+end of AZ and at the read, which is under 1 mV at every corner.
