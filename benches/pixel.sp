@@ -70,7 +70,6 @@ meas dc col_top      find v(col) when v(xpix.fd)=$fd_reset_value
 meas dc col_dark     find v(col) when v(xpix.fd)=$fd_dark_value
 meas dc col_mid_high find v(col) when v(xpix.fd)=$fd_mid_high_value
 meas dc col_mid_low  find v(col) when v(xpix.fd)=$fd_mid_low_value
-meas dc fd_bottom    min v(xpix.fd)
 meas dc col_low      find v(col) when v(xpix.fd)=$fd_low_value
 
 * column source at the bottom of the range

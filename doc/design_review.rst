@@ -132,7 +132,7 @@ at tt (54.4 dB) and at ss_hot (45.2 dB). At ss_hot and 1.62 V the PMOS cascode
 of the high output and the NMOS cascode of the low output are left with 13 mV
 and 20 mV above their Vdsat, while the source and sink below them keep 70 mV
 and 53 mV. Moving the self-cascode bias points of the generator toward the
-sources lowered the gain at mid-swing (58.2 dB) and raised that at the ends by
+sources (plain ngspice runs of a copy of the ``ota_ac`` deck at ss_hot) lowered the gain at mid-swing (58.2 dB) and raised that at the ends by
 only 1.4 dB, so the stack needs lower knees rather than a new split. No locked
 row is missed by this: the CDS gain at ss_hot is 3.9712. The item is in
 signoff/pending.

@@ -68,7 +68,7 @@ Two runs of the same bench at different corners, started at once into the defaul
 output folder, overwrote each other's decks. Runs started together take their own
 ``--out`` folder.
 
-9. Output common mode 35 mV high after auto-zero
+9. Output common mode 36 mV high after auto-zero
 ------------------------------------------------
 
 In the gain phase both outputs sat about 36 mV above VOCM (output_cm, 40.7 mV
@@ -76,7 +76,7 @@ against the 30 mV limit), although VCMS was within 1 mV of VOCM. The channel
 charge of the detector's equalising switches, released when AZ opens, lands on the
 bypass capacitors and the leg midpoints. The loop then restores VCMS by moving the
 outputs by that charge over the bypass capacitance, and the error drains only
-through the legs, with a time constant of about 15 us. With the switches removed
+through the legs, with an estimated time constant of about 15 us. With the switches removed
 the error fell to 0.3 mV, which confirmed the cause. Half-length dummies of both
 types, on the opposite phase, now sit on the detector side of every equalising
 switch. They leave the on-resistance that the design review sets unchanged, and the
@@ -102,7 +102,7 @@ source on the SEL rail is set to the rail's level before the sweep.
 -----------------------------------------------------
 
 The first start-up bench counted the settling time to the last sample outside
-30 mV over three rows, and gave 20.2 us at every corner (run ``startup``). The
+30 mV over three rows, and gave 20.2 us at every corner (run ``startup``, schematic). The
 common mode had settled within 1.4 to 2.6 us. What the figure found was a
 switching transient of 1 to 3 ns, up to 83 mV at ff_cold, when AZ closes at the
 start of the third row and the full-scale output collapses onto the OTA input. The
