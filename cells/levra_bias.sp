@@ -28,8 +28,8 @@ cw_pc   VBPC   VSS    5f
 * Vds. It is two thirds of a unit, and the scale error it leaves is shared by
 * every PMOS source and, through the sink reference, by every sink.
 xpsi    VBP    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xpsr    psx    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=5     l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xpsc    VBP    VBPC   psx  VDD sky130_fd_pr__pfet_01v8 w=2.5   l=1   ad=0.725 as=0.725 pd=5.58   ps=5.58
+xpsr    psx    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=4     l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpsc    VBP    VBPC   psx  VDD sky130_fd_pr__pfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
 cw_ps   VBP    VSS    5f
 
 * ------------------------------------------------------------------------------

@@ -86,86 +86,90 @@ xpcn      OUTN    VBPC    loadn   VDD  sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 a
 * 18 fF at every inner segment node and half of that at each end.
 
 * leg from OUTP
-xrp1     OUTP    legp1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp2     legp1   legp2   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp3     legp2   legp3   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp4     legp3   legp4   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp5     legp4   legp5   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp6     legp5   legp6   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp7     legp6   legp7   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp8     legp7   legp8   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp9     legp8   legp9   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp10    legp9   legp10  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp11    legp10  legp11  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp12    legp11  legp12  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp13    legp12  legp13  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp14    legp13  legp14  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp15    legp14  legp15  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp16    legp15  legp16  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp17    legp16  legp17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp18    legp17  legp18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp19    legp18  legp19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrp20    legp19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-cw_legp1  legp1   VSS  18f
-cw_legp2  legp2   VSS  18f
-cw_legp3  legp3   VSS  18f
-cw_legp4  legp4   VSS  18f
-cw_legp5  legp5   VSS  18f
-cw_legp6  legp6   VSS  18f
-cw_legp7  legp7   VSS  18f
-cw_legp8  legp8   VSS  18f
-cw_legp9  legp9   VSS  18f
-cw_legp10 legp10  VSS  18f
-cw_legp11 legp11  VSS  18f
-cw_legp12 legp12  VSS  18f
-cw_legp13 legp13  VSS  18f
-cw_legp14 legp14  VSS  18f
-cw_legp15 legp15  VSS  18f
-cw_legp16 legp16  VSS  18f
-cw_legp17 legp17  VSS  18f
-cw_legp18 legp18  VSS  18f
-cw_legp19 legp19  VSS  18f
+xrp1     OUTP    legp1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp2     legp1   legp2   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp3     legp2   legp3   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp4     legp3   legp4   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp5     legp4   legp5   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp6     legp5   legp6   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp7     legp6   legp7   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp8     legp7   legp8   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp9     legp8   legp9   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp10    legp9   legp10  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp11    legp10  legp11  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp12    legp11  legp12  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp13    legp12  legp13  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp14    legp13  legp14  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp15    legp14  legp15  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp16    legp15  legp16  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp17    legp16  legp17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp18    legp17  legp18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp19    legp18  legp19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrp20    legp19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+cw_legp1  legp1   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp2  legp2   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp3  legp3   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp4  legp4   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp5  legp5   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp6  legp6   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp7  legp7   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp8  legp8   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp9  legp9   VSS  {14.92f*sw_fox_poly_cap}
+cw_legp10 legp10  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp11 legp11  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp12 legp12  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp13 legp13  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp14 legp14  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp15 legp15  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp16 legp16  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp17 legp17  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp18 legp18  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp19 legp19  VSS  {14.92f*sw_fox_poly_cap}
+cw_legp0  OUTP    VSS  {7.46f*sw_fox_poly_cap}
+cw_legp20 VCMS    VSS  {7.46f*sw_fox_poly_cap}
 
 * leg from OUTN
-xrn1     OUTN    legn1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn2     legn1   legn2   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn3     legn2   legn3   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn4     legn3   legn4   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn5     legn4   legn5   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn6     legn5   legn6   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn7     legn6   legn7   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn8     legn7   legn8   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn9     legn8   legn9   VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn10    legn9   legn10  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn11    legn10  legn11  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn12    legn11  legn12  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn13    legn12  legn13  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn14    legn13  legn14  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn15    legn14  legn15  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn16    legn15  legn16  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn17    legn16  legn17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn18    legn17  legn18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn19    legn18  legn19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-xrn20    legn19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=180
-cw_legn1  legn1   VSS  18f
-cw_legn2  legn2   VSS  18f
-cw_legn3  legn3   VSS  18f
-cw_legn4  legn4   VSS  18f
-cw_legn5  legn5   VSS  18f
-cw_legn6  legn6   VSS  18f
-cw_legn7  legn7   VSS  18f
-cw_legn8  legn8   VSS  18f
-cw_legn9  legn9   VSS  18f
-cw_legn10 legn10  VSS  18f
-cw_legn11 legn11  VSS  18f
-cw_legn12 legn12  VSS  18f
-cw_legn13 legn13  VSS  18f
-cw_legn14 legn14  VSS  18f
-cw_legn15 legn15  VSS  18f
-cw_legn16 legn16  VSS  18f
-cw_legn17 legn17  VSS  18f
-cw_legn18 legn18  VSS  18f
-cw_legn19 legn19  VSS  18f
+xrn1     OUTN    legn1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn2     legn1   legn2   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn3     legn2   legn3   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn4     legn3   legn4   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn5     legn4   legn5   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn6     legn5   legn6   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn7     legn6   legn7   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn8     legn7   legn8   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn9     legn8   legn9   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn10    legn9   legn10  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn11    legn10  legn11  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn12    legn11  legn12  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn13    legn12  legn13  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn14    legn13  legn14  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn15    legn14  legn15  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn16    legn15  legn16  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn17    legn16  legn17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn18    legn17  legn18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn19    legn18  legn19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrn20    legn19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
+cw_legn1  legn1   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn2  legn2   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn3  legn3   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn4  legn4   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn5  legn5   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn6  legn6   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn7  legn7   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn8  legn8   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn9  legn9   VSS  {14.92f*sw_fox_poly_cap}
+cw_legn10 legn10  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn11 legn11  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn12 legn12  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn13 legn13  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn14 legn14  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn15 legn15  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn16 legn16  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn17 legn17  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn18 legn18  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn19 legn19  VSS  {14.92f*sw_fox_poly_cap}
+cw_legn0  OUTN    VSS  {7.46f*sw_fox_poly_cap}
+cw_legn20 VCMS    VSS  {7.46f*sw_fox_poly_cap}
 
 * bypass, two 0.25 pF units a leg, top plates on the sensed node
 xcbp1     VCMS    OUTP    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
