@@ -8,9 +8,9 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 BENCHES = cds_gain ota_ac settling stability output_cm noise power offset channel startup \
-          switch pixel lag
+          switch pixel lag ota_op
 
-.PHONY: all test unit signoff pending review $(BENCHES)
+.PHONY: all test unit signoff pending review mismatch crossings bias $(BENCHES)
 
 all: channel
 
@@ -49,6 +49,34 @@ review:
 	for c in tt ss_cold; do $(SIM) pixel --corner $$c; done                  | tee $(REVIEW)/pixel.txt
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) channel --corner $$c; done | tee $(REVIEW)/channel.txt
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) ota_ac --corner $$c; done | tee $(REVIEW)/ota_ac.txt
+	for c in tt ss_cold ss_hot ff_cold; do $(SIM) ota_op --corner $$c --schematic; done | tee $(REVIEW)/ota_op.txt
 	for c in tt ss_cold ss_hot ff_cold; do $(SIM) stability --corner $$c; done | tee $(REVIEW)/stability.txt
 	for c in ss_cold ss_hot; do $(SIM) settling --corner $$c; done          | tee $(REVIEW)/settling.txt
 	$(SIM) lag --corner ss_cold      | tee $(REVIEW)/lag.txt
+
+# ------------------------------------------------------------------------------
+# Corner, mismatch and bias runs, outside CI
+# ------------------------------------------------------------------------------
+JOBS      ?= 6
+CROSSINGS  = ff_hot_low ss_rc_low ff_rc_high
+SIM_OUT    = $(SIM) -j $(JOBS) --out
+
+mismatch:
+	mkdir -p $(REVIEW)
+	for c in ss_cold ss_hot ff_cold; do \
+	  $(SIM_OUT) $(REVIEW)/mismatch_$$c cds_gain output_cm offset --corner $$c --samples 20; done \
+	  | tee $(REVIEW)/mismatch.txt
+
+crossings:
+	mkdir -p $(REVIEW)
+	for c in $(CROSSINGS); do \
+	  signoff sim review/crossings.toml switch ota_ac stability output_cm startup channel \
+	    --corner $$c --samples 0 -j $(JOBS) --out $(REVIEW)/crossings_$$c; done \
+	  | tee $(REVIEW)/crossings.txt
+
+bias:
+	mkdir -p $(REVIEW)
+	for c in tt ss_hot ff_cold; do \
+	  $(SIM_OUT) $(REVIEW)/bias_$$c cds_gain settling output_cm stability power \
+	    --corner $$c --samples 0 --at ibias=0.8e-6,1.2e-6; done \
+	  | tee $(REVIEW)/bias.txt

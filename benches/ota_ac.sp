@@ -1,6 +1,11 @@
 * ==============================================================================
 * ota_ac.sp  OTA open-loop DC gain with the detector in place
 * ==============================================================================
+* The OTA's own configuration lists levra_ota alone, so the deck brings the
+* bias generator and the switch driver itself. Where they are listed, these
+* copies are dropped.
+.include cells/levra_bias.sp
+.include cells/levra_driver.sp
 
 .param vdd=1.8 vrst=3.3 ibias=1u vocm=0.8
 .param servo_gain=1000
@@ -58,28 +63,20 @@ rfbn    outp     inn 1e15
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
+* Node voltages only, because an extracted OTA has no device probes. The
+* operating point of the pair and the tails is printed by the ota_op deck.
 .control
 set num_threads=1
-save all @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[cgg]
-+ @m.xota.xtail1.msky130_fd_pr__pfet_01v8[vds] @m.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota.xetail1.msky130_fd_pr__pfet_01v8[vds] @m.xota.xetail1.msky130_fd_pr__pfet_01v8[vdsat]
+save v(inp) v(inn) v(outp) v(outn) v(vocm) v(vcms) v(vdd)
 
 * balanced output
 op
 let input_offset_uv = 1e6*(v(inp) - v(inn))
 let output_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
-let gm_us = 4e6*@m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let cgg_ff = 4e15*@m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[cgg]
-let tail_margin_mv = 1000*(abs(@m.xota.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat]))
-let ea_tail_margin_mv = 1000*(abs(@m.xota.xetail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xetail1.msky130_fd_pr__pfet_01v8[vdsat]))
 let vcms_v = v(vcms)
 echo "input_offset_uv = $&input_offset_uv"
 echo "output_cm_mv = $&output_cm_mv"
 echo "vcms_v = $&vcms_v"
-echo "gm_us = $&gm_us"
-echo "cgg_ff = $&cgg_ff"
-echo "tail_margin_mv = $&tail_margin_mv"
-echo "ea_tail_margin_mv = $&ea_tail_margin_mv"
 
 ac dec 10 0.1 1g
 let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
@@ -124,10 +121,6 @@ alter rfbp=1
 alter rfbn=1
 op
 let az_output_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vocm))
-let tail_margin_az_mv = 1000*(abs(@m.xota.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xtail1.msky130_fd_pr__pfet_01v8[vdsat]))
-let ea_tail_margin_az_mv = 1000*(abs(@m.xota.xetail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xetail1.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "az_output_cm_mv = $&az_output_cm_mv"
-echo "tail_margin_az_mv = $&tail_margin_az_mv"
-echo "ea_tail_margin_az_mv = $&ea_tail_margin_az_mv"
 .endc
 .end

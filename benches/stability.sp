@@ -84,9 +84,10 @@ iprobe_cm 0    vcms     dc 0 ac 0
 * Tv = -v(driver)/v(load) across the probe, and the current run gives
 * Ti = -(1 + i)/i from the probe current i per unit injected. The return ratio
 * T = (Tv Ti - 1)/(Tv + Ti + 2) is positive at low frequency for negative
-* feedback. Every unity-gain crossing is taken and the worst 180 + phase(T) is
-* the margin, so a loop with no crossing, or with positive feedback, prints no
-* margin.
+* feedback. Each phase writes loop_dm and loop_cm to loop_PHASE.txt, and the
+* bench's post script takes every unity-gain crossing and prints the worst
+* 180 + phase(T) as the margin. A loop with no crossing, or with positive
+* feedback, gets no margin and fails the run.
 
 * The DC loop gain is read as the peak of |T|, because leakage on the floating
 * inputs rolls the gain-phase loop off below about 10 Hz at 105 C.
@@ -140,69 +141,10 @@ foreach phase gain az
   let loop_dm = {$differential_run}.loop_dm
   alter iprobe_cm acmag=0
 
-  * unity-gain crossings
-  foreach loop dm cm
-    let loop_gain = loop_{$loop}
-    let magnitude_db = db(loop_gain)
-    let phase_deg = 180/pi*cph(loop_gain)
-    let log_frequency = log10(real(frequency))
-    let points = length(loop_gain)
-
-    let crossings = 0
-    let margin = 1000
-    let ugf = 0
-    let peak_db = magnitude_db[0]
-    let peak_real = real(loop_gain[0])
-    let index = 0
-    while index lt points - 1
-      let this_db = magnitude_db[index]
-      let next_db = magnitude_db[index+1]
-      if this_db gt peak_db
-        let peak_db = this_db
-        let peak_real = real(loop_gain[index])
-      end
-      let sign_change = (this_db ge 0) * (next_db lt 0) + (this_db lt 0) * (next_db ge 0)
-      if sign_change gt 0
-        let fraction = this_db/(this_db - next_db)
-        let phase_at = phase_deg[index] + fraction*(phase_deg[index+1] - phase_deg[index])
-        if 180 + phase_at lt margin
-          let margin = 180 + phase_at
-        end
-        if crossings eq 0
-          let ugf = 10^(log_frequency[index] + fraction*(log_frequency[index+1] - log_frequency[index]))
-        end
-        let crossings = crossings + 1
-      end
-      let index = index + 1
-    end
-    echo "dc_loop_gain_{$loop}_{$phase}_db = $&peak_db"
-
-    let negative_feedback = (peak_real gt 0) * (peak_db gt 0)
-    if (crossings gt 0) * negative_feedback
-      set margin_{$loop}_{$phase} = "$&margin"
-      let ugf_mhz = ugf/1e6
-      echo "pm_{$loop}_{$phase}_deg = $&margin"
-      echo "ugf_{$loop}_{$phase}_mhz = $&ugf_mhz"
-    end
-  end
+  * return ratios, complex
+  wrdata loop_{$phase}.txt loop_dm loop_cm
 
   alter vaz dc=$supply
-end
-
-* worse phase of each loop
-if $?margin_dm_gain & $?margin_dm_az
-  let worst = $margin_dm_gain
-  if $margin_dm_az lt worst
-    let worst = $margin_dm_az
-  end
-  echo "pm_dm_deg = $&worst"
-end
-if $?margin_cm_gain & $?margin_cm_az
-  let worst = $margin_cm_gain
-  if $margin_cm_az lt worst
-    let worst = $margin_cm_az
-  end
-  echo "pm_cm_deg = $&worst"
 end
 .endc
 .end

@@ -83,20 +83,13 @@ echo "cm_read_row2_mv = $&read_2"
 echo "cm_read_row3_mv = $&read_3"
 
 * settling of the common mode
-* The settling time runs from the end of the ramp to the last sample outside
-* 30 mV within the first row, and is zero if there is none. The largest step is
+* The bench's post script reads the common-mode error from startup_cm.txt and
+* prints settle_us, from the end of the ramp until the error last comes back
+* within 30 mV in the first row, or 0 if it never leaves. The largest step is
 * 2 ns, which bounds its error. A common mode still outside at the end of the
-* row has no settling time, so then nothing is printed under the figure's name.
-* Later rows are judged by their sampled errors above, because every AZ edge
-* carries a switching transient of a few nanoseconds.
-let outside = abs(cm_error) gt 0.03
-meas tran row1_end_error find cm_error at=10.99u
-let late = vecmax(time*outside*(time lt 11e-6)) - 1e-6
-let settle = 1e6*late*(late gt 0)
-if abs(row1_end_error) gt 0.03
-  echo "startup: the output common mode is still outside 30 mV of VOCM at the end of the first row"
-else
-  echo "settle_us = $&settle"
-end
+* row has no settling time and fails the run. Later rows are judged by their
+* sampled errors above, because every AZ edge carries a switching transient of
+* a few nanoseconds.
+wrdata startup_cm.txt cm_error
 .endc
 .end

@@ -14,7 +14,7 @@ levra switch: on-resistance over the signal range and AZ charge injection
 * A 3-sigma threshold shift is applied as lost gate drive on both devices. Each
 * sigma is the kit's lvt matching constant over sqrt(W L) with the sizes of
 * levra_tgate, so these four values must follow the cell.
-.param n_width=2 n_length=0.5 p_width=2 p_length=0.35
+.param n_width=2 n_length=0.5 p_width=4 p_length=1
 .param sigma_n={sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt/sqrt(n_width*n_length)}
 .param sigma_p={sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt/sqrt(p_width*p_length)}
 .param test_current=100n

@@ -25,15 +25,16 @@ cw_pc   VBPC   VSS    5f
 * PMOS source gate, cascoded diode at 1 uA
 * ------------------------------------------------------------------------------
 * VBP is taken from the cascode drain, so the reference sits at the loads'
-* Vds. It is two thirds of a unit, and the scale error it leaves is shared by
-* every PMOS source and, through the sink reference, by every sink.
+* Vds. It is half a unit, which sets every unit of the OTA at 2 uA, and the
+* scale error it leaves is shared by every PMOS source and, through the sink
+* reference, by every sink.
 xpsi    VBP    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xpsr    psx    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=4     l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpsc    VBP    VBPC   psx  VDD sky130_fd_pr__pfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
 cw_ps   VBP    VSS    5f
 
 * ------------------------------------------------------------------------------
-* NMOS cascode gate, self-cascode stack at 0.5 uA
+* NMOS cascode gate, self-cascode stack at 0.67 uA
 * ------------------------------------------------------------------------------
 xncs1   ncs    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=2.667 l=2   ad=0.773 as=0.773 pd=5.914  ps=5.914
 xncs2   VBNC   VBPC   ncs  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as=0.387 pd=3.246  ps=3.246
@@ -42,7 +43,7 @@ xnct    ncx    VBNC   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42  l=3   ad=0.122 as
 cw_nc   VBNC   VSS    5f
 
 * ------------------------------------------------------------------------------
-* NMOS sink gate, one unit of each stack at 1.5 uA
+* NMOS sink gate, one unit of each stack at 2 uA
 * ------------------------------------------------------------------------------
 xnss1   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
 xnss2   VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -51,7 +52,7 @@ xnsr    nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as
 cw_ns   VBN    VSS    5f
 
 * ------------------------------------------------------------------------------
-* Column cascode gate, self-cascode stack at 0.5 uA
+* Column cascode gate, self-cascode stack at 0.67 uA
 * ------------------------------------------------------------------------------
 xccs1   ccs    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=2.667 l=2   ad=0.773 as=0.773 pd=5.914  ps=5.914
 xccs2   VBCOLC VBPC   ccs  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as=0.387 pd=3.246  ps=3.246
