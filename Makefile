@@ -10,7 +10,7 @@ SHELL       := /bin/bash
 BENCHES = cds_gain ota_ac settling stability output_cm noise power offset channel startup \
           switch pixel lag ota_op
 
-.PHONY: all test unit signoff pending review mismatch crossings bias $(BENCHES)
+.PHONY: all test unit layout layout-picture extract signoff pending review mismatch crossings bias $(BENCHES)
 
 all: channel
 
@@ -23,10 +23,28 @@ $(BENCHES):
 # ------------------------------------------------------------------------------
 # Whole sign-off and tests
 # ------------------------------------------------------------------------------
-test: unit pending signoff
+test: unit pending extract signoff
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
+
+# ------------------------------------------------------------------------------
+# Drawn OTA and the project's extraction
+# ------------------------------------------------------------------------------
+# Magic's netlist leaves out the legs' edge capacitance, so leg_edges.py adds it
+# and both configurations simulate its output.
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/levra_ota.py
+
+# the committed PNG, outside CI
+layout-picture:
+	$(PYTHON_EXE) layout/levra_ota.py --picture
+
+extract: layout
+	signoff extract signoff/ota.toml levra_ota -D edges=
+	python3 layout/leg_edges.py build/extracted/levra_ota.spice build/extracted/levra_ota_edges.spice
 
 # every configuration in signoff/, stopping at the first that fails
 signoff:

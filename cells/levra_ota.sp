@@ -81,9 +81,10 @@ xpcn      OUTN    VBPC    loadn   VDD  sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 a
 * ------------------------------------------------------------------------------
 * Common-mode detector
 * ------------------------------------------------------------------------------
-* Each leg is 20 segments of 180 um, about 27 MOhm. The kit's model holds the
-* area capacitance only, so the two edges (0.05 fF/um each) are added here as
-* 18 fF at every inner segment node and half of that at each end.
+* Each leg is 20 segments of 135 um, about 20 MOhm at tt and twice the
+* cascode output resistance at ss_hot. The kit's model holds the area
+* capacitance only and Magic extracts no resistor body, so the segments' edges
+* come from the project's extraction of the drawn block (layout/leg_edges.py).
 
 * leg from OUTP
 xrp1     OUTP    legp1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
@@ -106,27 +107,6 @@ xrp17    legp16  legp17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrp18    legp17  legp18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrp19    legp18  legp19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrp20    legp19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
-cw_legp1  legp1   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp2  legp2   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp3  legp3   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp4  legp4   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp5  legp5   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp6  legp6   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp7  legp7   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp8  legp8   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp9  legp9   VSS  {14.92f*sw_fox_poly_cap}
-cw_legp10 legp10  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp11 legp11  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp12 legp12  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp13 legp13  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp14 legp14  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp15 legp15  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp16 legp16  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp17 legp17  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp18 legp18  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp19 legp19  VSS  {14.92f*sw_fox_poly_cap}
-cw_legp0  OUTP    VSS  {7.46f*sw_fox_poly_cap}
-cw_legp20 VCMS    VSS  {7.46f*sw_fox_poly_cap}
 
 * leg from OUTN
 xrn1     OUTN    legn1   VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
@@ -149,27 +129,6 @@ xrn17    legn16  legn17  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrn18    legn17  legn18  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrn19    legn18  legn19  VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrn20    legn19  VCMS    VSS sky130_fd_pr__res_xhigh_po_0p35 l=135
-cw_legn1  legn1   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn2  legn2   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn3  legn3   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn4  legn4   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn5  legn5   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn6  legn6   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn7  legn7   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn8  legn8   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn9  legn9   VSS  {14.92f*sw_fox_poly_cap}
-cw_legn10 legn10  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn11 legn11  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn12 legn12  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn13 legn13  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn14 legn14  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn15 legn15  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn16 legn16  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn17 legn17  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn18 legn18  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn19 legn19  VSS  {14.92f*sw_fox_poly_cap}
-cw_legn0  OUTN    VSS  {7.46f*sw_fox_poly_cap}
-cw_legn20 VCMS    VSS  {7.46f*sw_fox_poly_cap}
 
 * bypass, two 0.25 pF units a leg, top plates on the sensed node
 xcbp1     VCMS    OUTP    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -231,19 +190,4 @@ xedco     cmd     VBNC    edo     VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 a
 xedo1     edo     cmd     VSS     VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xedo2     edo     cmd     VSS     VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_outp   OUTP    VSS  14f
-cw_outn   OUTN    VSS  14f
-cw_vcms   VCMS    VSS  23f
-cw_vcmg   VCMG    VSS  3f
-cw_inp    INP     VSS  3f
-cw_inn    INN     VSS  3f
-cw_tail   tail    VSS  5f
-cw_foldp  foldp   VSS  5f
-cw_foldn  foldn   VSS  5f
-cw_etail  etail   VSS  3f
-cw_cmd    cmd     VSS  5f
-cw_cmg    cmg     VSS  3f
 .ends levra_ota

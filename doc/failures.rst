@@ -109,3 +109,32 @@ start of the third row and the full-scale output collapses onto the OTA input. T
 settling time is now taken within the first row, as the specification defines it
 (within one row time), and later rows are judged by their common-mode error at the
 end of AZ and at the read, which is under 1 mV at every corner.
+
+13. Settling over 2 us once the legs carry their true edges
+------------------------------------------------------------
+
+The first cut carried each leg segment's edges as 18 fF, below Magic's poly
+perimeter value of 55.27 aF/um an edge, and fixed, although the kit raises
+poly-to-field capacitance by 19 % at cap high. With the edges at Magic's value and
+scaled by the kit's sw_fox_poly_cap, settling at ss_hot was 2.07 us against 2 us
+(run ``settling``, ss_hot, schematic). The legs' slow current through their own
+capacitance holds the output outside 1 mV. Every unit current of the OTA was
+raised from 1.5 to 2 uA by the bias generator's PMOS reference, and each leg
+segment was shortened from 180 to 135 um, so the legs' RC falls as the square
+of the scale and the closed-loop output resistance as its inverse. Settling at
+ss_hot is now 1.48 us, with power at 90.1 uW at tt (runs ``settling`` and
+``power``, schematic).
+
+14. CDS gain and settling lost to AZ switch leakage when fast and hot
+--------------------------------------------------------------------
+
+At ff, 1.62 V and 105 C, a crossing of the ranges outside the four sign-off
+corners, the output drooped by about 1.8 mV/us through the gain phase, so
+settling never met 1 mV (5.93 us) and the CDS gain was 3.912 (runs ``settling``
+and ``cds_gain``, schematic). The minimum-length lvt pfet of the open AZ switch
+leaked 0.43 nA from the high output into the OTA input (Vsg of -0.33 V, with a
+threshold of about 0.08 V there), which drains Cf. At L = 1 um the same device
+leaks 2 pA. Every transmission gate now has a pfet of w = 4, l = 1 um, which
+leaves the worst on-resistance at ss_cold at 29.2 kOhm against 50 kOhm (run
+``switch``, schematic). The crossing is kept as a sign-off corner, ff_hot_low,
+where the CDS gain is 3.956 and settling 1.13 us.
