@@ -11,16 +11,19 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # Sizes and counts follow cells/levra_ota.sp. Units are counted a side (a
 # group of four for the sinks). A unit drawn in fingers is w/fingers wide in
-# each, and LVS merges the parallel fingers back into the unit.
+# each, and LVS merges the parallel fingers back into the unit. The cascodes
+# keep fingers of 10 um or more, in the model bin of the schematic's devices:
+# in 5 um fingers their Vgs moved the folding and load nodes enough to leave
+# VCMS 1.3 mV above VOCM.
 #   name      model                                     w       l   units   fingers
 DEVICES = {
     "tail":    ("sky130_fd_pr__pfet_01v8",            8.0,    2.0,     10,        1),
     "load":    ("sky130_fd_pr__pfet_01v8",            8.0,    2.0,      5,        1),
     "etail":   ("sky130_fd_pr__pfet_01v8",            8.0,    2.0,      4,        1),
     "input":   ("sky130_fd_pr__pfet_01v8_lvt",       25.0,   0.35,      4,        4),
-    "pcasc":   ("sky130_fd_pr__pfet_01v8",           30.0,    1.0,      1,        6),
+    "pcasc":   ("sky130_fd_pr__pfet_01v8",           30.0,    1.0,      1,        2),
     "ea":      ("sky130_fd_pr__pfet_01v8_lvt",       20.0,   0.35,      2,        4),
-    "ncasc":   ("sky130_fd_pr__nfet_01v8",           10.0,    1.0,      1,        2),
+    "ncasc":   ("sky130_fd_pr__nfet_01v8",           10.0,    1.0,      1,        1),
     "dcasc":   ("sky130_fd_pr__nfet_01v8",            4.0,    1.0,      1,        1),
     "sink":    ("sky130_fd_pr__nfet_01v8",            3.0,    2.0,      5,        1),
     "diode":   ("sky130_fd_pr__nfet_01v8",            3.0,    2.0,      2,        1),
@@ -79,7 +82,7 @@ def spaced(start, stop, size, pitch):
 # ------------------------------------------------------------------------------
 METALS = ["li", "met1", "met2", "met3", "met4"]
 CUTS = {"li": ("mcon", 0.17), "met1": ("via1", 0.15), "met2": ("via2", 0.20), "met3": ("via3", 0.20)}
-PADS = {"met1": 0.32, "met2": 0.32, "met3": 0.50, "met4": 0.50}
+PADS = {"met1": 0.32, "met2": 0.40, "met3": 0.50, "met4": 0.50}
 
 
 def wire(layer, x1, y1, x2, y2, width):
@@ -151,33 +154,49 @@ def mos(w, l, tied=False):
 # A row is a list of fingers (w, l, drain, gate, source, mirrored), built down
 # from its top edge. Sources and drains climb on met1 to met2 buses on one
 # side of the row, and gates to buses on the other side. Buses of a net that
-# has more than one run out to its met3 trunk in the channel.
+# has more than one run out to its met3 trunk in the channel. A net named in
+# shared takes the track of its partner, as the two halves of a mirrored row
+# do, and order lists pad nets from the fingers outwards.
 BUS_PITCH = 0.8
 BUSES = []           # [net, y, x1, x2]
-TIES = []            # (net, x, y1, y2): the left side of a ring
+LOCAL = []           # buses of the detector, joined inside it
+TIES = []            # (net, x, x1, y1, x2, y2): a side of a ring, and the ring
 
 
-def row(x0, y_top, fingers, gap=1.2, up=True, implant="psdm", lvt=False, extra=()):
+def width(fingers, gap=1.2):
+    return sum(finger[1] + 0.58 + gap for finger in fingers) - gap
+
+
+def row(x0, y_top, fingers, gap=1.2, up=True, implant="psdm", lvt=False, extra=(), shared=None, order=()):
     sign = 1 if up else -1
+    shared = shared or {}
     tallest = max(finger[0] for finger in fingers)
     gate_nets = list(dict.fromkeys(finger[3] for finger in fingers if finger[3]))
     pad_nets = list(dict.fromkeys([net for finger in fingers for net in (finger[4], finger[2])] + list(extra)))
+    if order:
+        rank = {net: (order + [net]).index(shared.get(net, net)) for net in pad_nets}
+        pad_nets.sort(key=lambda net: rank[net] * sign)
 
     # bus tracks, then the fingers between them
     ys = {}
-    y = y_top - 0.6
-    for net in gate_nets if up else pad_nets:
-        ys[net, up] = y
-        y -= BUS_PITCH
+
+    def tracks(nets, y, side):
+        for net in nets:
+            if net in shared:
+                ys[net, side] = ys[shared[net], side]
+                continue
+            ys[net, side] = y
+            y -= BUS_PITCH
+        return y
+
+    y = tracks(gate_nets if up else pad_nets, y_top - 0.6, up)
     if up:
         base = y + BUS_PITCH - 0.9 - tallest - 0.485 if gate_nets else y_top - 1.5 - tallest
         y = base - 1.1
     else:
         base = y + BUS_PITCH - 1.1
         y = base - tallest - 1.385
-    for net in pad_nets if up else gate_nets:
-        ys[net, not up] = y
-        y -= BUS_PITCH
+    tracks(pad_nets if up else gate_nets, y, not up)
     gate_ys = {net: ys[net, True] for net in gate_nets}
     pad_ys = {net: ys[net, False] for net in pad_nets}
 
@@ -208,7 +227,7 @@ def row(x0, y_top, fingers, gap=1.2, up=True, implant="psdm", lvt=False, extra=(
     return dict(left=left, right=right, low=min(ys.values()) - 0.6)
 
 
-def ring(x1, y1, x2, y2, net, well=False):
+def ring(x1, y1, x2, y2, net, well=False, both=False):
     """A tap ring under li; an n-tap ring brings its own n-well."""
     for side in ((x1, y1, x2, y1 + 0.41), (x1, y2 - 0.41, x2, y2), (x1, y1, x1 + 0.41, y2), (x2 - 0.41, y1, x2, y2)):
         box(top, "tap", *side)
@@ -224,24 +243,22 @@ def ring(x1, y1, x2, y2, net, well=False):
         box(top, implant, side[0] - 0.125, side[1] - 0.125, side[2] + 0.125, side[3] + 0.125)
     if well:
         box(top, "nwell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
-    TIES.append((net, x1 + 0.205, y1, y2))
+    TIES.append((net, x1 + 0.205, x1, y1, x2, y2))
+    if both:
+        TIES.append((net, x2 - 0.205, x1, y1, x2, y2))
 
 
-def group(x0, y_top, rows, net, well=False, margin=1.0):
+def group(x0, y_top, rows, net, well=False, margin=1.0, both=False):
     """Rows stacked downwards inside one tap ring. Returns the ring's lower edge."""
     y = y_top - margin - 0.41
     placed = []
     for spec in rows:
-        placed.append(row(x0, y, **spec))
+        placed.append(row(**{"x0": x0, **spec, "y_top": y}))
         y = placed[-1]["low"]
     x1 = min(one["left"] for one in placed) - margin - 0.71
     x2 = max(one["right"] for one in placed) + margin + 0.71
-    ring(x1, y - margin - 0.41, x2, y_top, net, well)
+    ring(x1, y - margin - 0.41, x2, y_top, net, well, both)
     return y - margin - 0.41
-
-
-def nearest(net, y):
-    return min((bus for bus in BUSES if bus[0] == net), key=lambda bus: abs(bus[1] - y))
 
 
 def reach(bus, x1, x2):
@@ -278,11 +295,12 @@ def head(x, y):
 def legs(x0, y0, length, count):
     """A dummy, the OUTP leg, a dummy, the OUTN leg mirrored, a dummy.
 
-    Returns the nets and places of the lower heads that are wired out, the
-    places of the dummies and the top of the block.
+    The output ends sit either side of the middle dummy and the VCMS ends at
+    the outer dummies. Returns the nets and places of the lower heads that are
+    wired out, the places of the dummies and the top of the block.
     """
-    order = [None] + [("p", k) for k in range(1, count + 1)] + [None] + \
-            [("n", k) for k in range(count, 0, -1)] + [None]
+    order = [None] + [("p", k) for k in range(count, 0, -1)] + [None] + \
+            [("n", k) for k in range(1, count + 1)] + [None]
     far = y0 + 2 * HEAD + length
     ends, dummies = [], []
     for index, part in enumerate(order):
@@ -292,7 +310,7 @@ def legs(x0, y0, length, count):
             dummies.append(x)
             continue
         side, k = part
-        step = PITCH if side == "p" else -PITCH
+        step = -PITCH if side == "p" else PITCH
         if k < count:
             y = y0 if k % 2 == 0 else far - 0.5
             box(top, "li", min(x, x + step), y, max(x, x + step) + 0.35, y + 0.5)
@@ -367,20 +385,29 @@ def pair(name, a, b, source):
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Bypass units and legs on the left, trunks in the channel, and the column of
-# transistor groups on the right from VDD down to VSS. The switches run below.
-# The input trunks sit at the far end of the channel from the output trunks,
-# and no output wire runs beside the input pair.
-CHANNEL = ["VSS", "OUTP", "OUTN", "VCMS", "legp10", "legn10", "AZ", "AZB", "VDD",
-           "loadp", "loadn", "etail", "tail", "foldp", "foldn", "cmg", "cmd", "edg",
-           "edo", "VBN", "VBPC", "VBNC", "VBP", "VOCM", "VCMG", "INP", "INN"]
+# The detector on the left, trunks in the channel, and the column of
+# transistor groups on the right from VDD down to VSS. The detector is a
+# mirror pair about the middle dummy of the legs: a bypass pair beside each
+# leg and each side's switches under its own leg. Its nets are joined inside
+# it, and only OUTP and OUTN leave it, from under the switches. The input
+# trunks sit at the far end of the channel from the output trunks, and no
+# output wire runs beside the input pair.
+CHANNEL = ["VSS", "OUTP", "OUTN", "VDD", "loadp", "loadn", "etail", "tail", "foldp", "foldn",
+           "cmg", "cmd", "edg", "edo", "VBN", "VBPC", "VBNC", "VBP", "VOCM", "VCMG", "INP", "INN"]
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VOCM", "VCMS", "VCMG", "AZ", "AZB",
          "VBP", "VBPC", "VBN", "VBNC", "VDD", "VSS"]
 GROUP_GAP = 2.5
 TRUNK_PITCH = 0.8
 X_LEGS = 14.0
-X_CHANNEL = X_LEGS + (2 * DEVICES["segment"][3] + 3) * PITCH + 2.5
+AXIS = X_LEGS + (DEVICES["segment"][3] + 1) * PITCH + 0.175
+BYPASS_GAP = 2.5
+X_BYPASS = X_LEGS - BYPASS_GAP - DEVICES["bypass"][1]
+X_CHANNEL = 2 * AXIS - X_BYPASS + 0.2 + 2.5
 X_COLUMN = X_CHANNEL + len(CHANNEL) * TRUNK_PITCH + 3.0
+
+
+def mirror(x):
+    return 2 * AXIS - x
 
 
 def column():
@@ -423,52 +450,143 @@ def column():
     return group(X_COLUMN, y, rows, "VSS")
 
 
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+TAP = f"legp{DEVICES['segment'][3] // 2}"
+TWINS = {"OUTP": "OUTN", TAP: TAP.replace("p", "n", 1)}
+
+
+def halves(side):
+    """One side's fingers from the outer end in, and the other side's mirror image."""
+    other = [(w, l, TWINS.get(d, d), g, TWINS.get(s, s), not m) for w, l, d, g, s, m in side[::-1]]
+    return side + other
+
+
+def centred(fingers):
+    return AXIS - width(fingers) / 2 + 0.29
+
+
 def switches(y):
-    """Equalising switches in the order of the taps they serve, each with its dummies."""
-    middle = DEVICES["segment"][3] // 2
+    """The equalising switches and their dummies, under their own legs.
+
+    The NMOS switches and their dummies take a row each, and the PMOS share
+    one, so that no row is wider than the bypass pairs apart. Returns the
+    lower edges of the two rings and the half width of the PMOS ring.
+    """
     eqn, eqp, dumn, dump = (DEVICES[name][1:3] for name in ("eqn", "eqp", "dumn", "dump"))
+    shared = {twin: net for net, twin in TWINS.items()}
+    nmos = halves([(*eqn, TAP, "AZ", "VCMS", False), (*eqn, "OUTP", "AZ", "VCMS", False)])
+    dummies = halves([(*dumn, "VCMS", "AZB", "VCMS", False), (*dumn, TAP, "AZB", TAP, False),
+                      (*dumn, "VCMS", "AZB", "VCMS", False)])
+    pmos = halves([(*dump, "VCMS", "AZ", "VCMS", False), (*eqp, TAP, "AZB", "VCMS", False),
+                   (*dump, TAP, "AZ", TAP, False), (*dump, "VCMS", "AZ", "VCMS", False),
+                   (*eqp, "OUTP", "AZB", "VCMS", False)])
 
-    def side(out, tap, on, off, switch, dummy, mirrored):
-        ends = [(*switch, out, on, "VCMS", False), (*dummy, "VCMS", off, "VCMS", False)]
-        taps = [(*dummy, tap, off, tap, False), (*switch, tap, on, "VCMS", False), (*dummy, "VCMS", off, "VCMS", False)]
-        if mirrored:
-            return [(w, l, d, g, s, True) for w, l, d, g, s, _ in taps[::-1] + ends[::-1]]
-        return ends + taps
-
-    taps = f"legp{middle}", f"legn{middle}"
-    nmos = side("OUTP", taps[0], "AZ", "AZB", eqn, dumn, False) + side("OUTN", taps[1], "AZ", "AZB", eqn, dumn, True)
-    pmos = side("OUTP", taps[0], "AZB", "AZ", eqp, dump, False) + side("OUTN", taps[1], "AZB", "AZ", eqp, dump, True)
-    y = group(1.5, y, [dict(fingers=nmos, up=False, implant="nsdm", lvt=True, extra=["VSS"])], "VSS") - GROUP_GAP
-    group(1.5, y, [dict(fingers=pmos, lvt=True, extra=["VDD"])], "VDD", well=True)
+    # VCMS on the outer track of every row, a supply track nearest the gates
+    rows = [dict(x0=centred(nmos), fingers=nmos, up=False, extra=["VSS"], order=["VSS", "OUTP", TAP, "VCMS"]),
+            dict(x0=centred(dummies), fingers=dummies, extra=["VSS"], order=["VSS", TAP, "VCMS"])]
+    for spec in rows:
+        spec.update(implant="nsdm", lvt=True, shared=shared)
+    y = group(0, y, rows, "VSS", both=True)
+    row_p = dict(x0=centred(pmos), fingers=pmos, up=False, lvt=True, extra=["VDD"], shared=shared,
+                 order=["VDD", "OUTP", TAP, "VCMS"])
+    return y, group(0, y - GROUP_GAP, [row_p], "VDD", well=True, both=True), width(pmos) / 2 + 1.71 + 0.4
 
 
-def bypass(y_bottom):
-    """The OUTP pair of units under the OUTN pair, top plates joined on met4."""
+def bypass(y_bottom, out_y, vcms_y):
+    """A pair of units beside each leg, bottom plates down to out_y, top plates to vcms_y.
+
+    Returns the inner edge of the OUTP pair's feed.
+    """
     _, side, _, units, _ = DEVICES["bypass"]
-    ys = [y_bottom + k * (side + 2.0) for k in range(2 * units)]
-    for plate in (ys[:units], ys[units:]):
-        for y in plate:
-            mim(0.0, y, side)
-        box(top, "met3", -0.2, plate[0], side + 0.2, plate[-1] + side)
+    ys = [y_bottom + k * (side + 2.0) for k in range(units)]
+    for y in ys:
+        mim(X_BYPASS, y, side)
+        mim(mirror(X_BYPASS + side), y, side)
 
-    # bottom plates
-    bus = nearest("OUTP", y_bottom)
-    box(top, "met3", 1.0, bus[1] - 0.3, 3.0, ys[0])
-    for x in (1.5, 2.5):
-        square(top, "via2", x, bus[1], 0.2)
-    reach(bus, 1.0, 3.0)
-    bus = nearest("OUTN", y_bottom)
-    box(top, "met3", -2.4, bus[1] - 0.3, -1.4, ys[units] + 2.0)
-    box(top, "met3", -2.4, ys[units] + 1.0, 0.0, ys[units] + 2.0)
-    square(top, "via2", -1.9, bus[1], 0.2)
-    reach(bus, -2.4, -1.4)
+    # bottom plates joined and fed down the inner edge, top plates down the outer part
+    inner = X_BYPASS + side + 0.2
+    boxes = [("met3", X_BYPASS - 0.2, ys[0], inner, ys[-1] + side),
+             ("met3", inner - 2.0, out_y - 0.3, inner, ys[0]),
+             ("met4", X_BYPASS + 1.0, vcms_y - 0.5, X_BYPASS + 3.0, ys[-1] + side - 0.195)]
+    boxes += [("via2", x - 0.1, out_y - 0.1, x + 0.1, out_y + 0.1) for x in (inner - 1.5, inner - 0.5)]
+    for layer, x1, y1, x2, y2 in boxes:
+        box(top, layer, x1, y1, x2, y2)
+        box(top, layer, mirror(x1), y1, mirror(x2), y2)
+    return inner - 2.0
 
-    # top plates
-    centre = side / 2
-    bus = nearest("VCMS", y_bottom)
-    box(top, "met4", centre - 1.0, bus[1], centre + 1.0, ys[-1] + side)
-    stack(centre, bus[1], "met2", "met4")
-    reach(bus, centre - 0.3, centre + 0.3)
+
+def riser(net, x, y_top, y_bottom, ends=()):
+    """A met3 riser, with a via onto every detector bus of its net that it crosses."""
+    wire("met3", x, y_top, x, y_bottom, 0.4)
+    for bus in LOCAL + list(ends):
+        if bus[0] == net and y_bottom - 1e-6 <= bus[1] <= y_top + 1e-6:
+            reach(bus, x - 0.25, x + 0.25)
+            square(top, "via2", x, bus[1], 0.2)
+
+
+def detector(y0):
+    """Legs, bypass and switches as a mirror pair about the middle dummy."""
+    ends, dummies, far = legs(X_LEGS, y0, DEVICES["segment"][2], DEVICES["segment"][3])
+    places = {net: x + 0.175 for net, x in ends if net != "VCMS"}
+    vcms = [x + 0.175 for net, x in ends if net == "VCMS"]
+
+    # dummies' far heads on a VSS strip
+    strip = far + 1.2
+    BUSES.append(["VSS", strip, dummies[0], dummies[-1] + 0.5])
+    for x in dummies:
+        box(top, "met1", x + 0.045, far - 1.0, x + 0.305, strip + 0.16)
+        square(top, "via1", x + 0.175, strip, 0.15)
+
+    # lower heads down to their landings
+    y_vss, y_out, y_tap, y_vcms = (y0 - 1.2 - k * BUS_PITCH for k in range(4))
+    landing = {"VSS": y_vss, "OUTP": y_out, "OUTN": y_out, TAP: y_tap, TWINS[TAP]: y_tap, "VCMS": y_vcms}
+    for net, x in ends:
+        box(top, "met1", x + 0.045, landing[net] - 0.16, x + 0.305, y0 + 1.0)
+    LOCAL.append(["VSS", y_vss, dummies[0] + 0.175 - 0.3, dummies[-1] + 0.175 + 0.3])
+    for x in dummies:
+        square(top, "via1", x + 0.175, y_vss, 0.15)
+    feed = bypass(y0 + 1.0, y_out, y_vcms)
+    for net, end in (("OUTP", feed), ("OUTN", mirror(feed))):
+        x = places[net]
+        square(top, "via1", x, y_out, 0.15)
+        LOCAL.append([net, y_out, min(x, end) - 0.3, max(x, end) + 0.3])
+    for net in (TAP, TWINS[TAP]):
+        stack(places[net], y_tap, "met1", "met3")
+    for x in vcms:
+        stack(x, y_vcms, "met1", "met4")
+        plate = X_BYPASS + 3.0 if x < AXIS else mirror(X_BYPASS + 3.0)
+        box(top, "met4", min(x, plate) - 0.25, y_vcms - 0.5, max(x, plate) + 0.25, y_vcms + 0.5)
+
+    # switches, their buses kept apart from the trunks
+    first = len(BUSES)
+    bottom_n, bottom, clear = switches(y_vcms - 2.0)
+    supplies = [bus for bus in BUSES[first:] if bus[0] in ("VSS", "VDD")]
+    LOCAL.extend(bus for bus in BUSES[first:] if bus not in supplies)
+    BUSES[first:] = supplies
+
+    # outputs out under the switches, between a VSS and a VDD bus, so that
+    # both their trunks run beside a supply trunk over their whole length
+    y_bottom = bottom - 1.5
+    for k, (net, start) in enumerate((("VSS", "OUTP"), ("OUTP", "OUTP"), ("OUTN", "OUTN"), ("VDD", "OUTN"))):
+        x = places[start]
+        BUSES.append([net, y_bottom - k * BUS_PITCH, x - 0.3, x + 0.3])
+        if net == start:
+            riser(net, x, y_out, y_bottom - k * BUS_PITCH, BUSES[-1:])
+
+    # risers, each side's at the mirror place of the other's
+    riser("VSS", AXIS, y_vss, bottom_n, supplies)
+    for x in vcms:
+        riser("VCMS", x, y_vcms, bottom)
+    for net in (TAP, TWINS[TAP]):
+        riser(net, places[net], y_tap, bottom)
+
+    # gates joined outside the PMOS ring, where no other detector bus runs
+    for net, offset in (("AZ", clear + 1.0), ("AZB", clear + 1.8)):
+        ys = [bus[1] for bus in LOCAL if bus[0] == net]
+        for x in (AXIS - offset, AXIS + offset):
+            riser(net, x, max(ys), min(ys))
 
 
 def trunks():
@@ -490,42 +608,19 @@ def trunks():
 
 
 def draw():
-    length, count = DEVICES["segment"][2], DEVICES["segment"][3]
-    bottom = column()
-
-    # legs, dummies' far heads on a VSS strip
-    y0 = -2.0 - 2 * HEAD - length
-    ends, dummies, far = legs(X_LEGS, y0, length, count)
-    strip = far + 1.2
-    BUSES.append(["VSS", strip, dummies[0], dummies[-1] + 0.5])
-    for x in dummies:
-        box(top, "met1", x + 0.045, far - 1.0, x + 0.305, strip + 0.16)
-        square(top, "via1", x + 0.175, strip, 0.15)
-
-    # leg ends down to their buses
-    y = min(bottom, y0) - 1.5
-    nets = list(dict.fromkeys(net for net, _ in ends))
-    for k, net in enumerate(nets):
-        xs = [x + 0.175 for name, x in ends if name == net]
-        BUSES.append([net, y - k * BUS_PITCH, min(xs) - 0.3, max(xs) + 0.3])
-    for net, x in ends:
-        bus = nearest(net, y)
-        box(top, "met1", x + 0.045, bus[1] - 0.16, x + 0.305, y0 + 1.0)
-        square(top, "via1", x + 0.175, bus[1], 0.15)
-
-    bypass(y0 + 1.0)
-    switches(y - len(nets) * BUS_PITCH - GROUP_GAP)
+    column()
+    detector(-2.0 - 2 * HEAD - DEVICES["segment"][2])
 
     # rings onto their buses, trunks, buses, labels
-    for net, x, y1, y2 in TIES:
-        bus = next(bus for bus in BUSES if bus[0] == net and y1 < bus[1] < y2)
+    for net, x, x1, y1, x2, y2 in TIES:
+        bus = next(bus for bus in BUSES if bus[0] == net and y1 < bus[1] < y2 and bus[2] < x2 and bus[3] > x1)
         reach(bus, x - 0.2, x + 0.2)
         stack(x, bus[1], "li", "met2")
     trunks()
-    for net, y, x1, x2 in BUSES:
+    for net, y, x1, x2 in BUSES + LOCAL:
         box(top, "met2", x1, y - 0.2, x2, y + 0.2)
     for net in PORTS:
-        bus = next(bus for bus in BUSES if bus[0] == net)
+        bus = next(bus for bus in BUSES + LOCAL if bus[0] == net)
         top.shapes(layout.layer(*LABEL)).insert(db.Text(net, nm(bus[2] + 0.25), nm(bus[1])))
 
 
