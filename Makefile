@@ -17,7 +17,7 @@ all: channel
 # ------------------------------------------------------------------------------
 # One bench at one corner (make settling CORNER=ss_cold)
 # ------------------------------------------------------------------------------
-$(BENCHES):
+$(BENCHES): build/extracted/levra_ota_edges.spice
 	$(SIM) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -45,6 +45,9 @@ layout-picture:
 extract: layout
 	signoff extract signoff/ota.toml levra_ota -D edges=
 	python3 layout/leg_edges.py build/extracted/levra_ota.spice build/extracted/levra_ota_edges.spice
+
+build/extracted/levra_ota_edges.spice: layout/levra_ota.py layout/leg_edges.py cells/levra_ota.sp
+	$(MAKE) extract
 
 # every configuration in signoff/, stopping at the first that fails
 signoff:

@@ -19,6 +19,11 @@ xdut  col testp testn test_en az vocm ibias outp outn vdd 0 levra_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 
+* The detector's xhigh_po model can settle on a false operating point with its
+* leg nodes at kilovolts, which leaves the channel dead for the whole run. A
+* starting guess at VOCM on the outputs and the sensed node keeps it away.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(xdut.vcms)=0.8
+
 * common-mode reference and test enable
 * With ramp=1 VOCM rises from zero with the supply, until the first row.
 vvocm vocm_src 0 pwl(0 {vocm*(1-ramp)} {trow} {vocm})

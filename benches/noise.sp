@@ -31,6 +31,11 @@ xcolsrc col vbcol vbcolc 0 levra_colsrc
 xcds    col testp testn 0 0 vocm inp inn outp outn vdd 0 levra_cds
 xdrv    0 az_ota azb_ota vdd 0 levra_driver
 xota    inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+
+* The detector's xhigh_po model can settle on a false operating point with its
+* leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
+* starting guess at VOCM on the outputs and the sensed node keeps it away.
+.nodeset v(outp)=0.8 v(outn)=0.8 v(vcms)=0.8
 cload_p outp 0 1p
 cload_n outn 0 1p
 

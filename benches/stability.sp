@@ -21,6 +21,11 @@ xcds    col testp testn test_en az vocm inp inn outp outn vdd 0 levra_cds
 xdrv    az az_ota azb_ota vdd 0 levra_driver
 xota    inp inn ota_outp ota_outn vocm vcms vcmg az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 
+* The detector's xhigh_po model can settle on a false operating point with its
+* leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
+* starting guess at VOCM on the outputs and the sensed node keeps it away.
+.nodeset v(ota_outp)=0.8 v(ota_outn)=0.8 v(vcms)=0.8
+
 * bias wiring
 cw_vbp    vbp    0 20f
 cw_vbpc   vbpc   0 20f

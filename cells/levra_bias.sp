@@ -25,9 +25,9 @@ cw_pc   VBPC   VSS    5f
 * PMOS source gate, cascoded diode at 1 uA
 * ------------------------------------------------------------------------------
 * VBP is taken from the cascode drain, so the reference sits at the loads'
-* Vds. It is half a unit, which sets every unit of the OTA at 2 uA, and the
-* scale error it leaves is shared by every PMOS source and, through the sink
-* reference, by every sink.
+* Vds. It is half a unit, which sets every unit of the OTA near 1.8 uA at tt
+* (a narrow reference does not scale exactly), and the scale error it leaves is
+* shared by every PMOS source and, through the sink reference, by every sink.
 xpsi    VBP    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xpsr    psx    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=4     l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpsc    VBP    VBPC   psx  VDD sky130_fd_pr__pfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -43,12 +43,28 @@ xnct    ncx    VBNC   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42  l=3   ad=0.122 as
 cw_nc   VBNC   VSS    5f
 
 * ------------------------------------------------------------------------------
-* NMOS sink gate, one unit of each stack at 2 uA
+* NMOS sink gate, four units of each stack
 * ------------------------------------------------------------------------------
+* A threshold error in this branch moves all ten fixed sinks at once and reaches
+* the output common mode at about 1.6 mV per mV, so every device of the branch
+* is four unit copies. One device of four times the area at a unit's current
+* mirrored with about 40 mV of systematic error, and a wider cascode with 2 mV.
 xnss1   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
-xnss2   VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
-xnsc    VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
-xnsr    nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnss2   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnss3   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnss4   nss    VBP    VDD  VDD sky130_fd_pr__pfet_01v8 w=8     l=2   ad=2.32  as=2.32  pd=16.58  ps=16.58
+xnssc1  VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xnssc2  VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xnssc3  VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xnssc4  VBN    VBPC   nss  VDD sky130_fd_pr__pfet_01v8 w=4     l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xnsc1   VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnsc2   VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnsc3   VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnsc4   VBN    VBNC   nsx  VSS sky130_fd_pr__nfet_01v8 w=2     l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnsr1   nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnsr2   nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnsr3   nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnsr4   nsx    VBN    VSS  VSS sky130_fd_pr__nfet_01v8 w=3     l=2   ad=0.87  as=0.87  pd=6.58   ps=6.58
 cw_ns   VBN    VSS    5f
 
 * ------------------------------------------------------------------------------

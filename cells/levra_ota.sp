@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* tail, ten 1.5 uA units
+* tail, ten units of about 1.8 uA
 xtail1    tail    VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail2    tail    VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail3    tail    VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -19,6 +19,9 @@ xtail9    tail    VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 a
 xtail10   tail    VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * lvt pair, body at source, four units a side for the common centroid
+* 100 um a side keeps the pair near weak inversion at 9 uA, for 167 uS at tt
+* and 147 uS at ss_hot, which sets C/(beta gm) for settling. L = 0.35 um leaves
+* the tail its headroom at ss_cold.
 xinp1     foldn   INP     tail    tail sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xinp2     foldn   INP     tail    tail sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xinp3     foldn   INP     tail    tail sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -56,6 +59,8 @@ xssn4     foldn   cmd     VSS     VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 a
 xssn5     foldn   cmd     VSS     VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cascodes
+* L = 1 um holds their output resistance at ss_hot, where the gain is lowest,
+* without a longer device's knee at the swing ends.
 xncp      OUTP    VBNC    foldp   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xncn      OUTN    VBNC    foldn   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -75,6 +80,7 @@ xpln4     loadn   VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 a
 xpln5     loadn   VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascodes
+* L = 1 um as the NMOS side, and three times as wide for the PMOS mobility.
 xpcp      OUTP    VBPC    loadp   VDD  sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpcn      OUTN    VBPC    loadn   VDD  sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
@@ -176,10 +182,13 @@ xetail3   etail   VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 a
 xetail4   etail   VBP     VDD     VDD  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * lvt pair, body at source
-xes1      cmg     VCMG    etail   etail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xes2      cmg     VCMG    etail   etail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xeo1      cmd     VOCM    etail   etail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xeo2      cmd     VOCM    etail   etail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The pair's offset reaches the output common mode one for one, so each side
+* has 70 um2 for a sigma of 1.8 mV. L stays at 0.35 um for the tail's headroom
+* at ss_cold.
+xes1      cmg     VCMG    etail   etail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xes2      cmg     VCMG    etail   etail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xeo1      cmd     VOCM    etail   etail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xeo2      cmd     VOCM    etail   etail sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 
 * Cascoded diode loads, two sink units each. The diodes sit at the sinks' Vds,
 * so the steered half mirrors 2.5 times without a systematic error.

@@ -113,6 +113,48 @@ below.
        1.5 together: 20 segments of 180 um (about 27 MOhm) and a 15 uA tail.
      - ``settling`` at ss_hot: 1.81 us with the edges, 0.81 us with them
        removed from a copy of the OTA. ``power`` at tt: 78.4 uW.
+   * - L1
+     - The first cut's edge loads (18 fF a segment, fixed) were below Magic's
+       poly perimeter value and ignored the kit's 19 % rise at cap high. With
+       the true edges settling at ss_hot was 2.07 us.
+     - Blocking
+     - The schematic's edge loads were scaled with sw_fox_poly_cap, and the
+       OTA's unit current raised by 4/3 with the leg segments shortened from
+       180 to 135 um. The project's extraction writes the edges at the
+       cap-high value, 0.0658 fF/um an edge, at every corner.
+     - ``settling`` at ss_hot: 2.07 us before, 1.48 us after on the
+       schematic, 1.64 us on the extracted OTA (worst corner).
+   * - L2
+     - A small-signal gain at one point cannot make the channel model agree
+       with the transistors within 0.5 %.
+     - Blocking
+     - The model takes the OTA's static transfer at about eight output
+       levels.
+     - Not built yet: the model and its row model_agreement are listed in
+       signoff/pending.
+   * - L3
+     - Device probes fail on an extracted netlist, so the OTA gain rows would
+       lose their figure once the layout key is set.
+     - Serious
+     - ``ota_ac`` reads node voltages only. The probes moved to the design
+       deck ``ota_op``, run with ``--schematic`` by ``make review``.
+     - ``ota_ac`` on the extracted OTA: 56.6 dB at ff_hot_low (row
+       ota_gain) and 59.2 dB at ff_cold (row ota_gain_drawn).
+   * - L4
+     - A slip inside the drawn OTA planted in the schematic alone never
+       reaches the simulated netlist.
+     - Serious
+     - The planted fault crosses the error amplifier's inputs in the
+       schematic and the layout script alike, and its build redraws and
+       re-extracts the OTA.
+     - Fault entry on output_cm in signoff/levra.toml, caught.
+   * - L5
+     - The feedback-capacitor fault cannot show that the model moves unless
+       the model keeps each side's Cs/Cf.
+     - Serious
+     - The model keeps each side's ratios, and a second fault entry fails
+       the project's row model_gain.
+     - Not built yet: listed in signoff/pending with the model.
 
 3. Finding added during design
 ------------------------------

@@ -119,7 +119,7 @@ poly-to-field capacitance by 19 % at cap high. With the edges at Magic's value a
 scaled by the kit's sw_fox_poly_cap, settling at ss_hot was 2.07 us against 2 us
 (run ``settling``, ss_hot, schematic). The legs' slow current through their own
 capacitance holds the output outside 1 mV. Every unit current of the OTA was
-raised from 1.5 to 2 uA by the bias generator's PMOS reference, and each leg
+raised by 4/3 through the ratio of the bias generator's PMOS reference, and each leg
 segment was shortened from 180 to 135 um, so the legs' RC falls as the square
 of the scale and the closed-loop output resistance as its inverse. Settling at
 ss_hot is now 1.48 us, with power at 90.1 uW at tt (runs ``settling`` and
@@ -138,3 +138,54 @@ leaks 2 pA. Every transmission gate now has a pfet of w = 4, l = 1 um, which
 leaves the worst on-resistance at ss_cold at 29.2 kOhm against 50 kOhm (run
 ``switch``, schematic). The crossing is kept as a sign-off corner, ff_hot_low,
 where the CDS gain is 3.956 and settling 1.13 us.
+
+15. Output common mode following the differential output after drawing
+---------------------------------------------------------------------
+
+On the first extracted OTA the output common mode was 5.0 mV off at tt (run
+``output_cm``, extracted), against 0.3 mV on the schematic. Three causes added up.
+The cascodes were drawn in 5 um fingers, which fall in another model width bin
+than the schematic's 30 and 10 um devices, so their Vgs moved and the error
+amplifier held 1.3 mV of static offset to supply the steered current. The
+detector's two sides were wired differently (the switch groups of one side sat
+under the transistor column, and legp10 carried 26.9 fF against 19.6 fF on
+legn10), so during the bench's slow ramps the legs' distributed current pulled the
+common mode with the differential output. And the VCMS bus ran beside the AZ gate
+bus of another row (3.5 fF against 2.6 fF to AZB), which left a net charge on the
+bypass capacitors when AZ opened. The cascodes are now drawn in fingers of at
+least 10 um, the detector with its switches, dummies and bypass units is a
+mirror pair with VCMS on the outer track of every switch row, and the error is
+0.23 mV at tt and at most 0.85 mV at every corner (run ``output_cm``,
+extracted).
+
+16. Start-up lost to a heavy VBP
+--------------------------------
+
+A first sizing against the output common-mode mismatch lengthened every PMOS
+source to l = 4 um. About 7 pF then hung on VBP, pulled by the 1 uA reference, so
+the bias had not settled by the end of the first AZ phase and the common mode sat
+335 mV off at tt (run ``startup``, schematic, no figure at any corner). The
+sources were left at their unit size of w = 8, l = 2 um.
+
+17. Mirrors of mixed geometry in the common-mode loop
+-----------------------------------------------------
+
+The common-mode loop holds the output by steering only a small share of the
+sinks, so it absorbs very little mirror ratio error. A longer error amplifier
+tail off the l = 2 um reference moved the output common mode by 64 to 88 mV, a
+single reference device of four times the area by about 41 mV, and one wide
+cascode in the sink reference stack by about 2 mV (runs ``output_cm``,
+schematic). Every device of the sink reference is now four copies of the unit
+that it mirrors, cascodes included.
+
+18. A dead channel from a false operating point
+-----------------------------------------------
+
+One mismatch sample at ss_hot gave an output common mode 1.56 V off and a CDS gain
+of zero, and one at ff_cold stopped with an overflow in the xhigh_po model's
+expression (runs ``output_cm`` and ``cds_gain``, samples 17 and 13, extracted
+OTA). The operating point that starts the transient had the detector leg nodes at
+several kilovolts, the false solution of the kit's xhigh_po model, and the channel
+never left it. The same sample with a starting guess of VOCM on both outputs and
+the sensed node gave 3.24 mV. Every bench that holds the OTA now carries that
+``.nodeset``.

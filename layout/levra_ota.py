@@ -22,7 +22,7 @@ DEVICES = {
     "etail":   ("sky130_fd_pr__pfet_01v8",            8.0,    2.0,      4,        1),
     "input":   ("sky130_fd_pr__pfet_01v8_lvt",       25.0,   0.35,      4,        4),
     "pcasc":   ("sky130_fd_pr__pfet_01v8",           30.0,    1.0,      1,        2),
-    "ea":      ("sky130_fd_pr__pfet_01v8_lvt",       20.0,   0.35,      2,        4),
+    "ea":      ("sky130_fd_pr__pfet_01v8_lvt",      100.0,   0.35,      2,       10),
     "ncasc":   ("sky130_fd_pr__nfet_01v8",           10.0,    1.0,      1,        1),
     "dcasc":   ("sky130_fd_pr__nfet_01v8",            4.0,    1.0,      1,        1),
     "sink":    ("sky130_fd_pr__nfet_01v8",            3.0,    2.0,      5,        1),

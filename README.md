@@ -42,7 +42,7 @@ The blocks are one hand-written SPICE subcircuit each, in cells/.
 | Pixel | cells/levra_pixel.sp | transfer gate, nfet_g5v0d10v5 reset and select on the 3.3 V row rail, nfet_01v8_lvt follower |
 | Column source | cells/levra_colsrc.sp | 3 uA NMOS cascode sink |
 | Bias generator | cells/levra_bias.sp | gates of every source, sink and cascode from IBIAS (1 uA) |
-| OTA | cells/levra_ota.sp | folded cascode, detector legs, bypass, equalising switches, error amplifier |
+| OTA | cells/levra_ota.sp, layout/levra_ota.py | folded cascode, detector legs, bypass, equalising switches, error amplifier; drawn |
 | Transmission gate | cells/levra_tgate.sp | lvt pair |
 | Switch driver | cells/levra_driver.sp | true and complement of a clock phase |
 | CDS network | cells/levra_cds.sp | input multiplexers, Cs and Cf units, AZ switches, drivers |
@@ -65,35 +65,57 @@ The channel's pins are listed below.
 
 ## 3. Results
 
-The figures below come from the schematic with estimated wire loads, in
-`signoff sim signoff/levra.toml BENCH --corner CORNER` runs of the bench named,
-with the mismatch rows at tt over 20 fixed seeds. No block is drawn yet, so
-no figure comes from an extracted layout, and the channel model is not built.
-The worst corner of each row is given.
+The figures below come from `signoff run signoff/levra.toml`, one run over the
+five corners with the mismatch rows at tt over 20 fixed seeds, each from the
+bench named. The OTA is simulated from its extracted layout (Magic's netlist
+with the detector legs' edge capacitance added by layout/leg_edges.py), and
+every other block from its schematic with estimated wire loads. The corner
+ff_hot_low (ff, 1.62 V, 105 C) is the crossing of the ranges that the channel
+keeps beside the specification's four corners. The worst corner of each row is
+given. The channel model is not built yet.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| CDS gain | 3.94 to 4.06 | 3.9712 to 3.9814 | ss_hot, ss_cold | cds_gain |
-| CDS gain, mismatch | 3.94 to 4.06 | 3.9736 to 3.9799 | tt, 20 samples | cds_gain |
-| OTA DC gain | at least 55 dB | 59.8 dB | ff_cold | ota_ac |
-| Settling to 0.1 % | at most 2 us | 1.81 us | ss_hot | settling |
-| Phase margin, differential | at least 60 deg | 86.0 deg | ss_cold | stability |
-| Phase margin, common mode | at least 45 deg | 65.1 deg | ff_cold | stability |
-| Output common mode | at most 30 mV | 1.22 mV | ff_cold | output_cm |
-| Output common mode, mismatch | at most 30 mV | 14.1 mV | tt, 20 samples | output_cm |
-| Column noise at 105 C (estimate) | at most 400 uV | 236 uV | ss_cold, ss_hot | noise |
-| Power | at most 110 uW | 78.4 uW | tt | power |
-| Channel gain, typical | 3.94 to 4.06 | 3.9755 | tt | channel |
-| Channel gain | 3.94 to 4.06 | 3.9696 to 3.9810 | ss_hot, ss_cold | channel |
-| Start-up, common mode within 30 mV | at most 10 us | 2.62 us | ss_cold | startup |
-| Model against transistors | at most 0.5 % | not built | | model |
-| Offset sigma (stretch) | at most 3 mV | 0.76 mV | tt, 20 samples | offset |
-| Power (stretch) | at most 40 uW | 78.4 uW, missed | tt | power |
+| Row | Limit | Figure | Corner | Netlist | Run |
+|---|---|---|---|---|---|
+| CDS gain | 3.94 to 4.06 | 3.9550 to 3.9788 | ff_hot_low, ss_cold | extracted OTA | cds_gain |
+| CDS gain, mismatch | 3.94 to 4.06 | 3.9715 to 3.9763 | tt, 20 samples | extracted OTA | cds_gain |
+| OTA DC gain | at least 55 dB | 56.6 dB | ff_hot_low | extracted OTA | ota_ac |
+| Settling to 0.1 % | at most 2 us | 1.64 us | ss_hot | extracted OTA | settling |
+| Phase margin, differential | at least 60 deg | 83.2 deg | ss_cold | extracted OTA | stability |
+| Phase margin, common mode | at least 45 deg | 55.1 deg | ss_cold | extracted OTA | stability |
+| Output common mode | at most 30 mV | 0.87 mV | ff_cold | extracted OTA | output_cm |
+| Output common mode, mismatch | at most 30 mV | 7.2 mV (sigma 3.1 mV) | tt, 20 samples | extracted OTA | output_cm |
+| Column noise at 105 C (estimate) | at most 400 uV | 237 uV | ss_cold, ss_hot | extracted OTA | noise |
+| Power | at most 110 uW | 99.2 uW | tt | extracted OTA | power |
+| Channel gain, typical | 3.94 to 4.06 | 3.9718 | tt | extracted OTA | channel |
+| Channel gain | 3.94 to 4.06 | 3.9553 to 3.9773 | ff_hot_low, ss_cold | extracted OTA | channel |
+| Start-up, common mode within 30 mV | at most 10 us | 2.65 us | ss_cold | extracted OTA | startup |
+| Model against transistors | at most 0.5 % | not built | | | model |
+| Offset sigma (stretch) | at most 3 mV | 0.82 mV | tt, 20 samples | extracted OTA | offset |
+| Power (stretch) | at most 40 uW | 99.2 uW, missed | tt | extracted OTA | power |
 
-The noise figure is an estimate from .noise in the gain phase plus the kT/C
-terms of the two samples, because ngspice has no periodic noise analysis. The
-design review's own runs and their figures are in doc/design_review.rst, and
-the failures met during design in doc/failures.rst.
+The OTA alone, in `signoff run signoff/ota.toml`, passes DRC in the kit's
+KLayout deck and Magic's full rules, matches its schematic in LVS, and has a DC
+gain of 59.2 to 62.0 dB over the four corners of its configuration (worst at
+ff_cold, run ota_ac, extracted). The noise figure is an estimate from .noise in
+the gain phase plus the kT/C terms of the two samples, because ngspice has no
+periodic noise analysis. The sigma of the output common mode is taken of the
+signed error over the 20 samples. The design review's findings and their runs
+are in doc/design_review.rst, and the failures met during design in
+doc/failures.rst.
+
+### OTA layout
+
+The OTA with its detector, bypass capacitors, equalising switches and error
+amplifier is drawn by layout/levra_ota.py, a klayout.db script that writes
+build/gds/levra_ota.gds. The block is 175.8 by 178.9 um (31,460 um2). The two
+detector legs, each 20 segments of xhigh_po 0.35 by 135 um with grounded dummy
+segments beside them, stand with their switches and bypass units as a mirror
+pair on the left. The transistors form one column from VDD to VSS, with the
+input pair common-centroid in two rows and the error amplifier pair
+common-centroid in one, each in its own n-well tied to its tail. The picture
+below is made by the same script (`make layout-picture`).
+
+![OTA layout](layout/levra_ota.png)
 
 ## 4. Use
 
@@ -106,7 +128,11 @@ make test
 ```
 
 `make BENCH CORNER=ss_cold` runs any one bench at one corner, and
-`make review` runs the design review's benches at their corners.
+`make review` runs the design review's benches at their corners. `make layout`
+draws the OTA and `make extract` writes the extraction that both configurations
+simulate; `make test` makes both first. `make mismatch`, `make crossings` and
+`make bias` run the corner, mismatch and bias runs that stay outside CI, with
+their results in doc/design_review.rst.
 
 ## 5. Tools
 
@@ -116,8 +142,10 @@ The project needs the following tools, which the machine provides.
 |---|---|
 | signoff | the project's sign-off command (`signoff help`) |
 | ngspice | every bench |
+| KLayout's Python module (klayout.db, klayout.lay) | the OTA layout and its picture |
+| Magic, Netgen | extraction and LVS, through signoff |
 | sky130A PDK under $PDK_ROOT | device models |
-| GNU make, Python 3 | targets, the settling measurement and its tests |
+| GNU make, Python 3 | targets, the measurements, the leg-edge extraction and their tests |
 
 Sign-off is `signoff run` on every configuration in signoff/. Only a verdict of
 SIGNOFF PASS is signed off. While rows or parts are still open the verdict is
