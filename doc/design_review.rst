@@ -166,15 +166,175 @@ limit of 30 mV. Half-length dummies of both types now sit on the detector side
 of every equalising switch, and ``output_cm`` gives 0.57 (tt), 0.62 (ss_cold),
 0.73 (ss_hot) and 1.22 mV (ff_cold).
 
-4. Open items
+4. Findings added after drawing
+-------------------------------
+
+Three more cases were found once the OTA was drawn and the crossings were run.
+Each is described with its cause in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - D1
+     - At ff, 1.62 V and 105 C the minimum-length lvt pfet of the open AZ
+       switch leaks 0.43 nA into the OTA input and drains Cf, so the CDS
+       gain was 3.912 and settling never met 1 mV.
+     - Serious
+     - Every transmission gate has a pfet of w = 4, l = 1 um. The crossing
+       is kept as the corner ff_hot_low of the channel.
+     - ``cds_gain`` at ff_hot_low: 3.955. ``settling``: 1.51 us.
+       ``switch`` at ss_cold: 29.2 kOhm at worst.
+   * - D2
+     - The first drawn detector was not symmetric and its cascodes were drawn
+       in another width bin, so the output common mode followed the output
+       swing by up to 5.0 mV at tt.
+     - Minor
+     - The detector, its switches and bypass units form a mirror pair, and
+       the cascodes are drawn in fingers of the schematic's bin.
+     - ``output_cm``: 0.38 (tt) to 0.87 mV (ff_cold), extracted.
+   * - D3
+     - The common-mode loop's own offset had an expected sigma of about
+       6 mV, set by the error amplifier pair (46 % of the variance) and the
+       single reference devices of the fixed sinks (31 %).
+     - Serious
+     - Error amplifier pair of w = 100, l = 0.35 um a device, and every
+       device of the sink reference four copies of its unit.
+     - ``output_cm`` over 20 seeds: sigma of 2.9 to 3.2 mV at every corner
+       (section 5).
+
+5. Runs outside CI
+------------------
+
+The runs below were made once with the OTA extracted (``make mismatch``,
+``make crossings`` and ``make bias``), each a ``signoff sim`` of the benches
+named, and their logs are in build/review. The sigma of the output common mode
+is taken of the signed error over 20 fixed seeds, the larger of the sigmas of
+its highest and of its lowest value over the swing.
+
+The mismatch runs at the corners other than tt are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CDS gain, 20 seeds
+     - Output common mode, worst
+     - Output common mode, sigma
+     - Offset sigma
+   * - tt (sign-off run)
+     - 3.9715 to 3.9763
+     - 7.20 mV
+     - 3.1 mV
+     - 0.82 mV
+   * - ss_cold
+     - 3.9767 to 3.9811
+     - 6.60 mV
+     - 3.0 mV
+     - 0.79 mV
+   * - ss_hot
+     - 3.9632 to 3.9699
+     - 7.09 mV
+     - 3.1 mV
+     - 0.78 mV
+   * - ff_cold
+     - 3.9689 to 3.9752
+     - 6.95 mV
+     - 3.2 mV
+     - 0.92 mV
+
+A first run at ss_hot lost sample 17 to a false operating point of the xhigh_po
+model (output common mode 1.56 V off), and one at ff_cold stopped at sample 13
+with an overflow in the same model. Both samples pass since the benches start
+from a guess at VOCM (failure 18).
+
+The crossings of the ranges were run with each block's shortest bench. Slow and
+cold is the corner ss_cold of the sign-off, and fast and hot at low supply
+(ff_hot_low) became a sign-off corner after it found D1. The passives against
+the transistors are ss devices at 1.62 V and 105 C with res and cap low
+(ss_rc_low), and ff devices at 1.98 V and -40 C with res and cap high
+(ff_rc_high). Every row held at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - ``switch``, worst on-resistance
+     - 6.70 kOhm
+     - 10.2 kOhm
+     - 3.63 kOhm
+   * - ``ota_ac``, DC gain, at the swing ends
+     - 56.6, 44.2 dB
+     - 59.6, 42.1 dB
+     - 60.0, 56.1 dB
+   * - ``stability``, differential and common-mode margins
+     - 85.2, 63.2 deg
+     - 82.4, 59.1 deg
+     - 89.1, 56.0 deg
+   * - ``output_cm``
+     - 0.52 mV
+     - 0.73 mV
+     - 0.78 mV
+   * - ``startup``
+     - 1.71 us
+     - 1.98 us
+     - 1.60 us
+   * - ``channel``, gain
+     - 3.9553
+     - 3.9601
+     - 3.9728
+
+The bias current was run at 0.8 and 1.2 uA, 20 % either side of its nominal
+1 uA. Every row held but power, which scales with the bias current, so the power
+limit of 110 uW at tt holds up to about 10 % above the nominal bias. Settling is
+slowest with the low bias at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt, 0.8 / 1.2 uA
+     - ss_hot, 0.8 / 1.2 uA
+     - ff_cold, 0.8 / 1.2 uA
+   * - ``cds_gain``
+     - 3.9718 / 3.9744
+     - 3.9686 / 3.9612
+     - 3.9686 / 3.9736
+   * - ``settling``
+     - 1.66 / 1.25 us
+     - 1.93 / 1.41 us
+     - 1.46 / 1.11 us
+   * - ``stability``, common-mode margin at worst
+     - 56.6 deg (1.2 uA)
+     - 57.6 deg (1.2 uA)
+     - 56.5 deg (1.2 uA)
+   * - ``output_cm`` at worst
+     - 0.39 mV
+     - 0.65 mV
+     - 1.03 mV
+   * - ``power``
+     - 79.1 / 119.4 uW
+     - 72.2 / 109.0 uW
+     - 86.5 / 130.4 uW
+
+6. Open items
 -------------
 
 The gain with each output 0.5 V from VOCM is under the plan's budget of 55 dB
-at tt (54.4 dB) and at ss_hot (45.2 dB). At ss_hot and 1.62 V the PMOS cascode
-of the high output and the NMOS cascode of the low output are left with 13 mV
-and 20 mV above their Vdsat, while the source and sink below them keep 70 mV
-and 53 mV. Moving the self-cascode bias points of the generator toward the
-sources (plain ngspice runs of a copy of the ``ota_ac`` deck at ss_hot) lowered the gain at mid-swing (58.2 dB) and raised that at the ends by
-only 1.4 dB, so the stack needs lower knees rather than a new split. No locked
-row is missed by this: the CDS gain at ss_hot is 3.9712. The item is in
-signoff/pending.
+at tt (52.8 dB), ss_hot (42.2 dB) and ff_hot_low (44.2 dB), with the OTA
+extracted (``ota_ac``). On the first cut at ss_hot and 1.62 V the PMOS cascode of
+the high output and the NMOS cascode of the low output were left with 13 mV and
+20 mV above their Vdsat, while the source and sink below them kept 70 mV and
+53 mV. Moving the self-cascode bias points of the generator toward the sources
+(plain ngspice runs of a copy of the ``ota_ac`` deck at ss_hot) lowered the gain
+at mid-swing (58.2 dB) and raised that at the ends by only 1.4 dB, so the stack
+needs lower knees rather than a new split. No locked row is missed by this: the
+CDS gain is 3.955 at worst (ff_hot_low). The item is in signoff/pending.
