@@ -11,10 +11,14 @@ Design review
 The plan of the channel was reviewed before design work, against the
 specification and the locked limits, by working concrete cases through it at
 the worst corner. A second reading of the plan later added one case on the
-detector legs. Each finding is listed below with the run that now covers it.
-Every figure comes from the schematic, with estimated wire loads, and names the
-bench and corner of the ``signoff sim`` run that printed it. The corners are
-those of the specification (tt, ss_cold, ss_hot and ff_cold).
+detector legs, and a third the OTA layout and the channel model. Each finding
+is listed below with the run that now covers it. Every figure names the bench
+and corner of the ``signoff sim`` run that printed it (``make review`` and the
+targets of section 5). The OTA is simulated from its extracted layout, and every
+other block from its schematic with estimated wire loads, except where a figure
+says schematic (the ``ota_op`` probes, and the first cut's figures that a row
+quotes as the case before its fix). The corners are those of the specification
+(tt, ss_cold, ss_hot and ff_cold) and ff_hot_low (ff, 1.62 V, 105 C).
 
 2. Findings
 -----------
@@ -39,26 +43,27 @@ below.
      - Equalising transmission gates tie each leg's output end and midpoint to
        VCMS in every AZ phase. Half-length dummies on the opposite phase cancel
        their channel charge (section 3).
-     - ``startup``: settle_us 1.60 (tt), 2.62 (ss_cold), 2.05 (ss_hot), 1.44
-       (ff_cold) against 10 us. Rows 1 to 3 at ss_cold have gains of 3.9804,
-       3.9810 and 3.9810.
+     - ``startup``: settle_us 1.76 (tt), 2.65 (ss_cold), 2.10 (ss_hot), 1.63
+       (ff_cold) against 10 us. Rows 1 to 3 at ss_cold have gains of 3.9769,
+       3.9773 and 3.9773.
    * - R2
      - Regular-Vt switches at a 0.8 V node lose their gate drive at ss_cold,
        and the Cs- switch carries signal charge in pixel mode.
      - Serious
      - Every CDS switch is an lvt transmission gate, sized for at most 50 kOhm
        from 0.3 to 1.3 V with a 3-sigma threshold shift.
-     - ``switch``: worst on-resistance 4.42 (tt), 12.5 (ss_cold), 7.12
-       (ss_hot), 2.71 kOhm (ff_cold). ``settling`` at ss_cold with TESTN at
-       VOCM: 1.55 us. ``lag`` at ss_cold: 0.24 mV at the column.
+     - ``switch``: worst on-resistance 6.29 (tt), 29.2 (ss_cold), 10.2
+       (ss_hot), 3.63 kOhm (ff_cold), with the longer pfet of D1.
+       ``settling`` at ss_cold with TESTN at VOCM: 1.33 us. ``lag`` at
+       ss_cold: 0.24 mV at the column.
    * - R3
      - An nfet_01v8 select device saturates and acts as a second follower, so
        the first part of the diffusion swing gives no output.
      - Serious
      - SEL is an nfet_g5v0d10v5 on the 3.3 V row rail, in triode.
      - ``pixel``: slope over the first 20 mV against mid-range 1.0065 (tt) and
-       1.0088 (ss_cold). ``channel`` at 10 % of full scale: gain 3.9741 (tt),
-       3.9793 (ss_cold).
+       1.0087 (ss_cold). ``channel`` at 10 % of full scale: gain 3.9723 (tt),
+       3.9766 (ss_cold).
    * - R4
      - At ss_hot the knee of each stack device and the cascode output
        resistance degrade, so the gain falls at mid-swing and more at the
@@ -66,43 +71,44 @@ below.
      - Serious
      - Long cascodes, and budgets of 58 dB at mid-swing and 55 dB at the swing
        ends at ss_hot.
-     - ``ota_ac``: 61.0 (tt), 62.9 (ss_cold), 61.1 (ss_hot), 59.8 dB (ff_cold)
-       at VOCM. With each output 0.5 V from VOCM: 54.4 (tt), 58.1 (ss_cold),
-       45.2 (ss_hot), 56.4 dB (ff_cold), under the 55 dB budget at tt and
-       ss_hot, so this stays open (section 4). ``cds_gain`` at ss_hot: 3.9712.
+     - ``ota_ac``: 60.4 (tt), 62.0 (ss_cold), 60.6 (ss_hot), 59.2 dB (ff_cold)
+       at VOCM. With each output 0.5 V from VOCM: 52.8 (tt), 56.5 (ss_cold),
+       42.2 (ss_hot), 55.6 dB (ff_cold), under the 55 dB budget at tt and
+       ss_hot, so this stays open (section 6). ``cds_gain`` at ss_hot: 3.9667.
    * - R5
      - In AZ the feedback factor is 1 and the AZ switch adds a pole inside the
        loop, and no bench probed that phase.
      - Serious
      - The stability bench probes both loops in both phases and prints the
        worse margin of each.
-     - ``stability``, AZ phase: differential 88.3 (tt), 86.0 (ss_cold), 87.0
-       (ss_hot), 90.4 deg (ff_cold); common mode 80.6, 88.7, 86.2 and
-       74.4 deg.
+     - ``stability``, AZ phase: differential 85.9 (tt), 83.2 (ss_cold), 84.2
+       (ss_hot), 87.9 deg (ff_cold); common mode 75.7, 82.7, 82.4 and
+       68.9 deg.
    * - R6
      - The PMOS pairs at 0.8 V leave little tail headroom at ss_cold, and a
        quarter of the sinks gave a weak common-mode loop.
      - Minor
      - Both pairs at L = 0.35 um with single-device tails, and the error
        amplifier steers half the sinks.
-     - ``ota_ac`` at ss_cold: tail Vds - Vdsat 285 mV (gain phase) and 286 mV
-       (AZ), error amplifier tail 260 mV. ``output_cm`` at ss_cold: 0.62 mV.
+     - ``ota_op`` at ss_cold (schematic): tail Vds - Vdsat 270 mV (gain
+       phase) and 270 mV (AZ), error amplifier tail 312 mV. ``output_cm`` at
+       ss_cold: 0.33 mV.
    * - R7
      - The lvt pair cannot reach the planned gm, and its capacitance lowers
        the feedback factor.
      - Minor
      - Budgets restated with gm of about 100 uS at ss_hot and a feedback
        factor of 0.16.
-     - ``ota_ac``: pair gm 158 uS and Cgg 72 fF (ss_cold), 127 uS and 80 fF
-       (ss_hot). ``cds_gain`` at ss_hot 3.9712, ``settling`` at ss_hot
-       1.81 us.
+     - ``ota_op`` (schematic): pair gm 186 uS and Cgg 72 fF (ss_cold), 147 uS
+       and 81 fF (ss_hot). ``cds_gain`` at ss_hot 3.9667, ``settling`` at
+       ss_hot 1.64 us.
    * - R8
      - The legs were sized with the drawn width, not the narrowed one, and the
        line's own RC adds a settling tail.
      - Minor
      - Legs sized with the narrowed width, capacitance spread along 20
        segments.
-     - ``ota_ac`` at ss_hot: 61.1 dB. ``settling`` at ss_hot: 1.81 us.
+     - ``ota_ac`` at ss_hot: 60.6 dB. ``settling`` at ss_hot: 1.64 us.
    * - C1
      - The leg budget of 220 fF counts the area capacitance alone. The edges
        of a 0.35 um line add two to three times as much, and at ss_hot the
@@ -111,8 +117,9 @@ below.
      - Each segment carries its two edges (0.05 fF/um each) as wire loads
        beside the kit's area capacitance. Legs and OTA currents were scaled by
        1.5 together: 20 segments of 180 um (about 27 MOhm) and a 15 uA tail.
-     - ``settling`` at ss_hot: 1.81 us with the edges, 0.81 us with them
-       removed from a copy of the OTA. ``power`` at tt: 78.4 uW.
+     - First cut, schematic: ``settling`` at ss_hot 1.81 us with the edges,
+       0.81 us with them removed from a copy of the OTA; ``power`` at tt
+       78.4 uW. L1 later found these edges low.
    * - L1
      - The first cut's edge loads (18 fF a segment, fixed) were below Magic's
        poly perimeter value and ignored the kit's 19 % rise at cap high. With
@@ -163,8 +170,8 @@ When AZ opens, the channel charge of the equalising switches of R1 lands on the
 bypass capacitors and the leg midpoints. The loop then holds VCMS at VOCM by
 moving both outputs, by about 36 mV at tt, which missed the output common-mode
 limit of 30 mV. Half-length dummies of both types now sit on the detector side
-of every equalising switch, and ``output_cm`` gives 0.57 (tt), 0.62 (ss_cold),
-0.73 (ss_hot) and 1.22 mV (ff_cold).
+of every equalising switch, and ``output_cm`` gives 0.38 (tt), 0.33 (ss_cold),
+0.63 (ss_hot) and 0.87 mV (ff_cold).
 
 4. Findings added after drawing
 -------------------------------

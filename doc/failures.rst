@@ -111,7 +111,7 @@ settling time is now taken within the first row, as the specification defines it
 end of AZ and at the read, which is under 1 mV at every corner.
 
 13. Settling over 2 us once the legs carry their true edges
-------------------------------------------------------------
+-----------------------------------------------------------
 
 The first cut carried each leg segment's edges as 18 fF, below Magic's poly
 perimeter value of 55.27 aF/um an edge, and fixed, although the kit raises
@@ -126,7 +126,7 @@ ss_hot is now 1.48 us, with power at 90.1 uW at tt (runs ``settling`` and
 ``power``, schematic).
 
 14. CDS gain and settling lost to AZ switch leakage when fast and hot
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 At ff, 1.62 V and 105 C, a crossing of the ranges outside the four sign-off
 corners, the output drooped by about 1.8 mV/us through the gain phase, so
@@ -140,7 +140,7 @@ leaves the worst on-resistance at ss_cold at 29.2 kOhm against 50 kOhm (run
 where the CDS gain is 3.956 and settling 1.13 us.
 
 15. Output common mode following the differential output after drawing
----------------------------------------------------------------------
+----------------------------------------------------------------------
 
 On the first extracted OTA the output common mode was 5.0 mV off at tt (run
 ``output_cm``, extracted), against 0.3 mV on the schematic. Three causes added up.
