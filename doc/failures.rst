@@ -44,7 +44,7 @@ and ``.meas`` lines outside the control block use ``par('v(outp)-v(outn)')``.
 --------------------------------
 
 A comment line in the noise bench lacked its leading ``*`` and ngspice stopped with
-a fatal error on an unknown device. Every comment line of a deck begins with ``* ``.
+a fatal error on an unknown device. Every comment line of a deck begins with a star.
 
 6. Parameter named ln
 ---------------------
