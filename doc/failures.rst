@@ -189,3 +189,17 @@ several kilovolts, the false solution of the kit's xhigh_po model, and the chann
 never left it. The same sample with a starting guess of VOCM on both outputs and
 the sensed node gave 3.24 mV. Every bench that holds the OTA now carries that
 ``.nodeset``.
+
+19. Layout script errors while drawing
+--------------------------------------
+
+Four slips of the layout script were met while the OTA was drawn and redrawn,
+each caught by the DRC decks or by ``signoff extract``. A via stack's met3 pad of
+0.16 um2 broke the minimum area of 0.24 um2, and its 0.32 um met2 pad broke the
+via2 enclosure, so the pads are now 0.5 and 0.4 um. Once the transistor column
+grew below the top of the switch rows, a ring tie took a column VSS bus in its
+height range and drew it across the detector, which shorted AZ to VSS, so a tie
+now takes only a bus within its own ring's width. With the error amplifier pair
+at w = 100 um drawn in fingers of 20 or 25 um, the taller row gave a via2 longer
+than 0.2 um and a short between VDD and VSS, so the pair is drawn in fingers of
+10 um, which is clean and matched.
