@@ -23,10 +23,48 @@ $(BENCHES): build/extracted/levra_ota_edges.spice
 # ------------------------------------------------------------------------------
 # Whole sign-off and tests
 # ------------------------------------------------------------------------------
-test: unit pending extract signoff
+test: unit model-test pending extract signoff
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
+
+# ------------------------------------------------------------------------------
+# Channel model
+# ------------------------------------------------------------------------------
+# The model's testbench names its parameter files from the project's root.
+MODEL_BUILD = build/model
+
+.PHONY: model-test linearity
+
+model-test:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/levra_channel_tb.vvp model/levra_channel.sv tests/levra_channel_tb.sv
+	vvp $(MODEL_BUILD)/levra_channel_tb.vvp
+
+# Every corner's parameter file comes from the model bench's own run folder,
+# which is made afresh so that it follows the circuit.
+LINEARITY         = build/linearity
+LINEARITY_CORNERS = tt ss_cold ss_hot ff_cold ff_hot_low
+
+linearity: build/extracted/levra_ota_edges.spice
+	mkdir -p $(LINEARITY)
+	iverilog -g2012 -o $(LINEARITY)/linearity_model.vvp model/levra_channel.sv benches/linearity_model.sv
+	for c in $(LINEARITY_CORNERS); do \
+	  params=$(LINEARITY)/$$c/spec/model/$$c/model_parameters.txt; \
+	  rm -f $$params; \
+	  $(SIM) model --corner $$c --samples 0 -j 1 --out $(LINEARITY)/$$c || exit 1; \
+	  test -f $$params || { echo "no $$params"; exit 1; }; \
+	  echo "== linearity $$c"; \
+	  vvp $(LINEARITY)/linearity_model.vvp +levra_params=$$params +linearity_out=$(LINEARITY)/$$c.txt || exit 1; \
+	  python3 -m measure.linearity $(LINEARITY)/$$c.txt --csv $(LINEARITY)/$$c.csv || exit 1; done
+
+# datasheet curves, outside CI
+# The script runs its benches with signoff sim and reads the model's linearity
+# files, and needs matplotlib.
+.PHONY: datasheet
+
+datasheet: build/extracted/levra_ota_edges.spice linearity
+	python3 doc/plots.py
 
 # ------------------------------------------------------------------------------
 # Drawn OTA and the project's extraction
