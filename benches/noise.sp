@@ -72,6 +72,7 @@ op
 let kelvin = v(temp_probe) + 273.15
 set kelvin_value = "$&kelvin"
 noise v(outp,outn) vvocm dec 20 23k 1g 1
+wrdata noise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let kelvin = $kelvin_value
 let cs = 1e-12

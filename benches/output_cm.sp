@@ -24,4 +24,14 @@ rtestn  testn_src testn 1k
 .meas tran out_max   max par('v(outp)-v(outn)') from={trow+3.2u} to={trow+9.8u}
 .meas tran out_min   min par('v(outp)-v(outn)') from={trow+3.2u} to={trow+9.8u}
 .meas tran vocm_error_mv param='1000*max(abs(cm_high),abs(cm_low))'
+
+* curve for the datasheet
+* In batch mode ngspice runs the analysis again after the control block, and the
+* rerun fails the param measure, so the block ends with quit.
+.control
+set num_threads=1
+run
+wrdata output_cm.txt v(outp,outn) (v(outp)+v(outn))/2-v(vocm)
+quit
+.endc
 .end

@@ -135,10 +135,10 @@ below.
      - A small-signal gain at one point cannot make the channel model agree
        with the transistors within 0.5 %.
      - Blocking
-     - The model takes the OTA's static transfer at about eight output
-       levels.
-     - Not built yet: the model and its row model_agreement are listed in
-       signoff/pending.
+     - The model takes the OTA's static transfer at nine output levels from
+       -1 to +1 V, interpolated, from the ``ota_ac`` servo.
+     - ``model`` at every corner, extracted OTA: 0.0125 % (ss_hot) to
+       0.031 % (ff_hot_low) against 0.5 %.
    * - L3
      - Device probes fail on an extracted netlist, so the OTA gain rows would
        lose their figure once the layout key is set.
@@ -161,7 +161,10 @@ below.
      - Serious
      - The model keeps each side's ratios, and a second fault entry fails
        the project's row model_gain.
-     - Not built yet: listed in signoff/pending with the model.
+     - Fault entries cf_two_units and cf_two_units_model in
+       signoff/levra.toml, both caught: 2.730 to 2.740 on the transistors
+       (``cds_gain``) and 2.727 to 2.737 in the model (``model``) over the
+       five corners.
 
 3. Finding added during design
 ------------------------------

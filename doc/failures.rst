@@ -203,3 +203,26 @@ now takes only a bus within its own ring's width. With the error amplifier pair
 at w = 100 um drawn in fingers of 20 or 25 um, the taller row gave a via2 longer
 than 0.2 um and a short between VDD and VSS, so the pair is drawn in fingers of
 10 um, which is clean and matched.
+
+20. A feedback capacitance read low by the model's capacitor run
+----------------------------------------------------------------
+
+With the outputs driven one at a time in the model's capacitor run
+(``cds_caps``, tt, extracted OTA), Cf_sig read 0.2483 pF against 0.2501 pF. A
+solve of the model's charge balance with that Cf gave a CDS gain 0.69 % above
+the transistors' at tt and 0.60 % at ss_hot, over the 0.5 % of model_agreement. An output driven alone moves the
+output common mode, and the detector and the folding nodes then couple about
+-1.8 fF from the other output into the amplifier input, which never happens in
+the gain phase because the common mode stays at VOCM. The outputs are now driven
+in antiphase for Cf, and the model is within 0.03 % of the transistors at every
+corner (``model``).
+
+21. A deck's transient run twice in batch mode
+----------------------------------------------
+
+The output common-mode deck, given a control block with ``run`` and ``wrdata``
+for the datasheet's curve, lost its row: ``output_cm`` was not measured at tt.
+In batch mode ngspice runs the deck's ``.tran`` again after a control block that
+calls ``run``, and the second pass's ``param`` measure failed. The same happened
+to the model bench's transistor ``cds_gain`` run, which printed every figure
+twice and took twice as long. Both control blocks now end with ``quit``.

@@ -1,0 +1,557 @@
+.. =============================================================================
+.. datasheet.rst  Levra column readout channel datasheet
+.. =============================================================================
+
+Levra column readout channel
+============================
+
+1. Description
+--------------
+
+Levra is a column readout channel for a 4T-pixel image sensor on the SkyWater
+SKY130 process (sky130A PDK). It samples the pixel's reset and signal levels
+on the column line and gives their difference, amplified by 4, as a
+differential output, at a 10 us row time and a power of 99 uW at typical.
+
+The column line is loaded by a 3 uA NMOS cascode current source. A
+switched-capacitor correlated double sampling (CDS) amplifier stores the reset
+level and the amplifier offset on its sampling capacitors Cs during auto-zero
+(AZ), and moves the signal charge onto its feedback capacitors Cf when AZ
+opens. The second sampling capacitor holds VOCM, so the single-ended column
+signal becomes a differential output. The amplifier is a fully differential
+folded-cascode OTA with an lvt PMOS input pair. Its output common mode is held
+by continuous-time feedback. A res_xhigh_po detector with MIM bypass
+capacitors averages the two outputs, and a differential-pair error amplifier
+compares the average with VOCM and steers half of the folding sinks. The
+detector is equalised in every AZ phase. A TEST_EN pin switches the CDS inputs
+from the column and VOCM to two test pins, so that a production tester can
+check the gain of every column with a known differential step and no light.
+
+The channel and its pixel are shown below. The pixel and its photodiode are
+outside the channel.
+
+::
+
+               pixel              CDS network                    OTA with CMFB
+            +----------+      +-------------------+      +--------------------------+
+    PD -----| TX  RST  |      | COL   --+         |      |  folded cascode          |
+            | FD  lvt  |-COL->|  or    +-||- Cs   |-INN->|  lvt PMOS pair           |--> OUTP
+            | follower |  |   | TESTP --+   Cf    |      |                          |
+            |   SEL    |  |   | VOCM  --+   AZ    |-INP->|  res_xhigh_po detector,  |--> OUTN
+            +----------+  |   |  or    +-||- Cs   |      |  MIM bypass, error amp   |
+                          |   | TESTN --+         |      |  steering half the sinks |
+                   column |   +-------------------+      +--------------------------+
+                   source |             ^ TEST_EN, AZ       ^ VOCM        ^
+                      (3 uA)                                |             |
+                                        IBIAS --> bias generator ---------+
+
+2. Pins
+-------
+
+The channel's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 30 42
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - COL
+     - inout
+     - 0.71 to 1.07 V at reset, 250 mV swing
+     - column line from the pixels, loaded by the 3 uA column source
+   * - TESTP, TESTN
+     - input
+     - VOCM, stepped by 125 mV each
+     - test step, used when TEST_EN is high
+   * - TEST_EN
+     - input
+     - VSS or VDD
+     - selects the test pins instead of COL and VOCM
+   * - AZ
+     - input
+     - VSS or VDD
+     - auto-zero phase, high during the reset sample
+   * - VOCM
+     - input
+     - 0.8 V
+     - output common-mode reference, also the reference side's sample level
+   * - IBIAS
+     - input
+     - 1 uA into the pin
+     - bias current of every source, sink and cascode
+   * - OUTP, OUTN
+     - output
+     - VOCM +- 0.5 V
+     - differential output, loaded by 1 pF per side
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - supply and ground
+
+3. Operating conditions
+-----------------------
+
+The channel is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - VOCM
+     -
+     - 0.80
+     -
+     - V
+   * - IBIAS
+     -
+     - 1.0
+     -
+     - uA
+   * - Pixel row rail (RST and SEL high level)
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Load on each output
+     -
+     - 1
+     -
+     - pF
+   * - Column line wire load
+     -
+     - 2
+     -
+     - pF
+   * - Row time
+     -
+     - 10
+     -
+     - us
+
+Every figure of section 4 is taken at the five corners below. The first four
+are the corners of the specification. The fifth (ff_hot_low) crosses the
+ranges, and is kept because the AZ switches leaked there before their pfets
+were lengthened. Clocks and test pins are driven through 1 kOhm with 5 ns
+edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Row rail (V)
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - nominal
+     - 3.3
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - 3.0
+   * - ss_hot
+     - ss
+     - 1.62
+     - 105
+     - high
+     - 3.0
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - 3.6
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 105
+     - low
+     - 3.0
+
+The bias current was also run at 0.8 and 1.2 uA (``make bias``). Every
+figure held its limit but power, which scales with the bias current and is
+119 uW at 1.2 uA at tt.
+
+4. Electrical characteristics
+-----------------------------
+
+The characteristics over the five corners are given below, with the minimum
+and maximum over the corners and the typical value at tt. The OTA is simulated
+from its extracted layout (Magic's netlist with the detector legs' edge
+capacitance added), and every other block from its schematic with estimated
+wire loads. The run column names the bench of ``signoff/levra.toml`` that
+printed the figure. The worst figure of each row with a limit is that of the
+sign-off run (``signoff run signoff/levra.toml``). The other figures come
+from ``signoff sim signoff/levra.toml`` of the same benches over the five
+corners with ``--samples 0``, which gave the same worst figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 7 14 11 11
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Netlist
+     - Run
+   * - CDS gain, test input to output, 1 V output step, untrimmed
+     - 3.9550 (ff_hot_low)
+     - 3.9737
+     - 3.9788 (ss_cold)
+     - V/V
+     - 3.94 to 4.06
+     - extracted OTA
+     - ``cds_gain``
+   * - Channel gain, pixel to output, full scale
+     - 3.9553 (ff_hot_low)
+     - 3.9718
+     - 3.9773 (ss_cold)
+     - V/V
+     - 3.94 to 4.06
+     - extracted OTA
+     - ``channel``
+   * - Channel gain, pixel to output, 10 % of full scale
+     - 3.9667 (ff_cold)
+     - 3.9723
+     - 3.9766 (ss_cold)
+     - V/V
+     -
+     - extracted OTA
+     - ``channel``
+   * - OTA DC gain, outputs at VOCM
+     - 56.6 (ff_hot_low)
+     - 60.4
+     - 62.0 (ss_cold)
+     - dB
+     - at least 55
+     - extracted OTA
+     - ``ota_ac``
+   * - OTA DC gain, each output 0.5 V from VOCM
+     - 42.2 (ss_hot)
+     - 52.8
+     - 56.5 (ss_cold)
+     - dB
+     -
+     - extracted OTA
+     - ``ota_ac``
+   * - OTA unity-gain frequency, open loop
+     - 12.3 (ff_hot_low)
+     - 14.7
+     - 16.6 (ff_cold)
+     - MHz
+     -
+     - extracted OTA
+     - ``ota_ac``
+   * - Settling to 0.1 % of a 1 V output step
+     - 1.26 (ff_cold)
+     - 1.43
+     - 1.64 (ss_hot)
+     - us
+     - at most 2
+     - extracted OTA
+     - ``settling``
+   * - Phase margin, differential loop
+     - 83.2 (ss_cold)
+     - 85.9
+     - 87.9 (ff_cold)
+     - deg
+     - at least 60
+     - extracted OTA
+     - ``stability``
+   * - Phase margin, common-mode loop
+     - 55.1 (ss_cold)
+     - 57.1
+     - 63.2 (ff_hot_low)
+     - deg
+     - at least 45
+     - extracted OTA
+     - ``stability``
+   * - Output common mode from VOCM over a 1 V differential swing
+     - 0.33 (ss_cold)
+     - 0.38
+     - 0.87 (ff_cold)
+     - mV
+     - at most 30
+     - extracted OTA
+     - ``output_cm``
+   * - Column-referred noise at 105 C, estimate
+     - 235 (ff_cold)
+     - 236
+     - 237 (ss_cold, ss_hot)
+     - uV rms
+     - at most 400
+     - extracted OTA
+     - ``noise``
+   * - Supply power with the column source, tt only
+     -
+     - 99.2
+     -
+     - uW
+     - at most 110
+     - extracted OTA
+     - ``power``
+   * - Start-up, output common mode within 30 mV of VOCM
+     - 1.63 (ff_cold)
+     - 1.76
+     - 2.65 (ss_cold)
+     - us
+     - at most 10
+     - extracted OTA
+     - ``startup``
+   * - CDS gain of the channel model, test input
+     - 3.9562 (ff_hot_low)
+     - 3.9746
+     - 3.9794 (ss_cold)
+     - V/V
+     - 3.94 to 4.06
+     - model
+     - ``model``
+   * - Model against the transistors on CDS gain
+     - 0.0125 (ss_hot)
+     - 0.0219
+     - 0.0310 (ff_hot_low)
+     - %
+     - at most 0.5
+     - model and extracted OTA
+     - ``model``
+   * - End-point INL over 256 test steps, 1 V each way
+     - 0.031 (ff_cold)
+     - 0.059
+     - 0.233 (ss_hot)
+     - LSB
+     -
+     - model
+     - ``make linearity``
+
+The channel model is the real-number SystemVerilog model of model/levra_channel.sv,
+run in Icarus. At each corner the ``model`` bench takes its parameters from
+block simulations of the extracted OTA and the CDS network (the OTA's static
+transfer at nine output levels, each side's Cs/Cf and Cin/Cf, and a time
+constant and slew rate fitted to the transistors' step), runs it on the
+``cds_gain`` stimulus and compares it with the transistor ``cds_gain`` deck at
+the same corner. The INL is that of the model, whose transfer carries the OTA's
+static nonlinearity, and is given in LSB of the 256 steps.
+
+Each phase margin is the worse of the gain phase and the AZ phase. The noise
+figure is an estimate, because ngspice has no periodic noise analysis. It is
+the output noise of a .noise run in the gain phase, integrated from the
+double-sampling corner of 23 kHz and counted for both samples, plus the kT/C
+noise that each amplifier input keeps when AZ opens, referred to the column by
+the gain of 4. The reset device is on for the operating point, so its noise,
+which the double sampling removes, stays in the sum and makes the estimate
+high rather than low. The gain with each output 0.5 V from VOCM is under the
+design's budget of 55 dB at tt, ss_hot and ff_hot_low, which the design review
+keeps as an open item. No limit is missed by it, because the CDS gain is set
+over the whole swing.
+
+The mismatch figures below come from the sign-off run at tt over 20 fixed
+seeds. The offset row is a stretch target of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 10 18 12
+
+   * - Parameter
+     - Figure
+     - Unit
+     - Limit
+     - Run
+   * - CDS gain, every sample
+     - 3.9715 to 3.9763
+     - V/V
+     - 3.94 to 4.06
+     - ``cds_gain``
+   * - Output common mode from VOCM, worst sample
+     - 7.2
+     - mV
+     - at most 30
+     - ``output_cm``
+   * - Output common mode from VOCM, sigma of the signed error
+     - 3.1
+     - mV
+     -
+     - ``output_cm``
+   * - Column-referred offset, sigma
+     - 0.82
+     - mV
+     - at most 3
+     - ``offset``
+
+The same seeds at ss_cold, ss_hot and ff_cold (``make mismatch``) give CDS
+gains of 3.9632 to 3.9811, output common-mode sigmas of 3.0 to 3.2 mV and
+offset sigmas of 0.78 to 0.92 mV. The stretch target of 40 uW for power is
+missed at 99.2 uW.
+
+5. Row timing
+-------------
+
+The row clocks come from the sensor's timing generator. Their times within a
+row are given below. SEL and RST swing to the row rail, and AZ and TX to VDD.
+TEST_EN is held through the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Event
+     - From (us)
+     - To (us)
+   * - SEL high, row selected
+     - 0
+     - 10
+   * - RST high, diffusion reset
+     - 0.2
+     - 1.2
+   * - AZ high, reset level and offset sampled
+     - 0.2
+     - 3.0
+   * - TX high, charge transferred
+     - 3.5
+     - 4.5
+   * - Output settled to 0.1 %
+     -
+     - 6.5
+   * - Output read by the next stage
+     - 9.8
+     -
+
+The output holds the row's result from the end of the settling until AZ rises
+in the next row. After power-up the common-mode loop settles within 2.65 us at
+worst, so the first row after the supply ramp already reads correctly
+(``startup``, gains of the first three rows 3.9769, 3.9773 and 3.9773 at
+ss_cold).
+
+6. Test mode
+------------
+
+With TEST_EN high the bottom plate of the signal-side Cs is taken from TESTP
+instead of COL, and that of the reference side from TESTN instead of VOCM, so
+the column plays no part. Both test pins are held at VOCM while AZ is high,
+and then step in opposite directions, so the amplifier's input common mode
+stays put and the output moves by about 1 V. The gain of the column is the
+output step over the input step, (out_read - out_held) / (in_held - in_read),
+where held and read are the differential levels at the two sample times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30
+
+   * - Quantity
+     - Value
+   * - TESTP and TESTN while AZ is high
+     - VOCM (0.8 V)
+   * - Step, at 3.5 us of the row, 5 ns edge
+     - TESTP down 125 mV, TESTN up 125 mV
+   * - Held sample
+     - 3.4 us
+   * - Read sample
+     - 9.8 us
+   * - Output step
+     - 0.989 to 0.995 V
+   * - Gain
+     - 3.94 to 4.06 (3.9550 to 3.9788 simulated)
+
+The figures are those of ``cds_gain`` in section 4. A slow ramp of the test
+pins over plus and minus 125 mV sweeps the output over plus and minus 1 V,
+which is how the output common mode of section 4 is measured (``output_cm``).
+
+7. Typical curves
+-----------------
+
+The curves are drawn by ``python3 doc/plots.py``, which runs each bench with
+``signoff sim`` and reads what it wrote.
+
+.. figure:: settling.png
+
+   Differential output after the 1 V test step at tt, ss_cold, ss_hot and
+   ff_cold, and its difference from the final value (doc/plots.py,
+   ``signoff sim`` settling, extracted OTA).
+
+.. figure:: ota_gain.png
+
+   Open-loop differential gain of the OTA and the return ratios of the
+   channel's differential and common-mode loops in the gain phase, at tt
+   (doc/plots.py, ``signoff sim`` ota_ac and stability, extracted OTA).
+
+.. figure:: output_cm.png
+
+   Output common mode from VOCM against the differential output over the test
+   ramp at tt (doc/plots.py, ``signoff sim`` output_cm, extracted OTA). The
+   part at zero output is the settling after AZ opens.
+
+.. figure:: noise.png
+
+   Differential output noise density in the gain phase at tt and 105 C, with
+   the column-referred estimate (doc/plots.py, ``signoff sim`` noise,
+   extracted OTA). The estimate comes from .noise, because ngspice has no
+   periodic noise analysis.
+
+.. figure:: linearity.png
+
+   CDS transfer at tt over 256 test steps, and its end-point INL at the five
+   corners, from the channel model (doc/plots.py, ``make linearity``, model).
+
+8. Layout
+---------
+
+The OTA with its detector, bypass capacitors, equalising switches and error
+amplifier is drawn by a klayout.db script and measures 175.8 by 178.9 um
+(31,460 um2). The detector legs stand as a mirror pair on the left, each of 20
+segments of xhigh_po 0.35 by 135 um, with grounded dummy segments between and
+beside them, a bypass pair at each side and the equalising switches below. The
+transistors form one column from VDD to VSS, ordered as in the schematic. The
+drawn OTA is clean in the kit's KLayout DRC deck and in Magic's full rules,
+matches its schematic in LVS, and has a DC gain of 59.2 to 62.0 dB over the
+four corners of its own configuration (``signoff run signoff/ota.toml``,
+``ota_ac``, extracted).
+
+The matched groups are arranged as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Group
+     - Arrangement
+   * - Input pair, four units a side
+     - common centroid in two rows, own n-well tied to the tail
+   * - Error amplifier pair, two units a side
+     - common centroid in one row, own n-well tied to its tail
+   * - Cascodes
+     - fingers of at least 10 um, in the schematic's width bin
+   * - Detector legs
+     - two blocks of 20 straight segments, mirrored, dummies between and outside
+   * - Switches, dummies and bypass units
+     - mirrored with the legs, VCMS on the outer track of every switch row
+
+.. figure:: ../layout/levra_ota.png
+   :width: 60 %
+
+   The OTA layout, drawn by layout/levra_ota.py (``make layout-picture``).

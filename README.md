@@ -72,7 +72,7 @@ with the detector legs' edge capacitance added by layout/leg_edges.py), and
 every other block from its schematic with estimated wire loads. The corner
 ff_hot_low (ff, 1.62 V, 105 C) is the crossing of the ranges that the channel
 keeps beside the specification's four corners. The worst corner of each row is
-given. The channel model is not built yet.
+given. The channel's datasheet, with its curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -89,7 +89,8 @@ given. The channel model is not built yet.
 | Channel gain, typical | 3.94 to 4.06 | 3.9718 | tt | extracted OTA | channel |
 | Channel gain | 3.94 to 4.06 | 3.9553 to 3.9773 | ff_hot_low, ss_cold | extracted OTA | channel |
 | Start-up, common mode within 30 mV | at most 10 us | 2.65 us | ss_cold | extracted OTA | startup |
-| Model against transistors | at most 0.5 % | not built | | | model |
+| Model against transistors | at most 0.5 % | 0.031 % | ff_hot_low | model and extracted OTA | model |
+| Model CDS gain (project row) | 3.94 to 4.06 | 3.9562 to 3.9794 | ff_hot_low, ss_cold | model | model |
 | Offset sigma (stretch) | at most 3 mV | 0.82 mV | tt, 20 samples | extracted OTA | offset |
 | Power (stretch) | at most 40 uW | 99.2 uW, missed | tt | extracted OTA | power |
 
@@ -99,7 +100,17 @@ gain of 59.2 to 62.0 dB over the four corners of its configuration (worst at
 ff_cold, run ota_ac, extracted). The noise figure is an estimate from .noise in
 the gain phase plus the kT/C terms of the two samples, because ngspice has no
 periodic noise analysis. The sigma of the output common mode is taken of the
-signed error over the 20 samples. The design review's findings and their runs
+signed error over the 20 samples. The channel model is the real-number
+SystemVerilog model model/levra_channel.sv, run in Icarus. The model bench
+(model/bench.py) takes its parameters at each corner from block simulations of
+the extracted OTA and the CDS network, runs it on the cds_gain stimulus and
+compares it with the transistor cds_gain deck at the same corner. Every
+planted fault, a patch in tests/faults/ that signoff applies to a copy, is
+caught: the error amplifier's inputs crossed in the schematic and the layout
+fails output_cm (724 to 1057 mV), and one feedback capacitor of two units fails
+cds_gain on the transistors (2.730 to 2.740) and the model's own row model_gain
+(2.727 to 2.737), and in the OTA's own configuration an open detector leg
+segment fails LVS. The design review's findings and their runs
 are in doc/design_review.rst, and the failures met during design in
 doc/failures.rst.
 
@@ -132,11 +143,14 @@ make test
 draws the OTA and `make extract` writes the extraction that both configurations
 simulate; `make test` makes both first. `make mismatch`, `make crossings` and
 `make bias` run the corner, mismatch and bias runs that stay outside CI, with
-their results in doc/design_review.rst.
+their results in doc/design_review.rst. `make model-test` runs the model's
+self-checking testbench, `make linearity` runs the model over 256 test steps at
+each corner (build/linearity/), and `make datasheet` runs the datasheet's
+benches and draws its curves into doc/, outside CI.
 
 ## 5. Tools
 
-The project needs the following tools, which the machine provides.
+The project needs the following tools. The machine provides all but matplotlib.
 
 | Tool | Use |
 |---|---|
@@ -145,7 +159,9 @@ The project needs the following tools, which the machine provides.
 | KLayout's Python module (klayout.db, klayout.lay) | the OTA layout and its picture |
 | Magic, Netgen | extraction and LVS, through signoff |
 | sky130A PDK under $PDK_ROOT | device models |
-| GNU make, Python 3 | targets, the measurements, the leg-edge extraction and their tests |
+| GNU make, Python 3 | targets, the measurements, the leg-edge extraction, the model bench and their tests |
+| Icarus Verilog (iverilog, vvp) | the channel model, its testbench and the model bench |
+| matplotlib, from PyPI | the datasheet's curves (`make datasheet`, outside CI) |
 
 Sign-off is `signoff run` on every configuration in signoff/. Only a verdict of
 SIGNOFF PASS is signed off. While rows or parts are still open the verdict is
