@@ -17,6 +17,7 @@ import matplotlib.pyplot as pyplot
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure import linearity as measure_linearity
 from measure import loop, waveform
 
 CONFIG = "signoff/levra.toml"
@@ -94,28 +95,9 @@ def figure_value(bench, corner, row):
 def linearity(folder, corner):
     """Columns input_v, output_v and inl_lsb of the model's linearity file."""
     path = os.path.join(folder, f"{corner}.csv")
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise PlotError(f"{path}: {error.strerror}; run make linearity first") from None
-    if not rows or rows[0] != ["input_v", "output_v", "inl_lsb"]:
-        raise PlotError(f"{path}: the first line must be input_v,output_v,inl_lsb")
-    columns = ([], [], [])
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != 3:
-            raise PlotError(f"{path}:{number}: {len(row)} fields, expected 3")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number in {','.join(row)}") from None
-        if not all(map(math.isfinite, values)):
-            raise PlotError(f"{path}:{number}: a value is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise PlotError(f"{path}: fewer than two points")
-    return columns
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file; run make linearity first")
+    return measure_linearity.read_csv(path)
 
 
 # ------------------------------------------------------------------------------

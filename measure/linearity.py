@@ -5,6 +5,8 @@ import argparse
 import math
 import sys
 
+CSV_HEADER = "input_v,output_v,inl_lsb"
+
 
 def load(path):
     """Input and output columns of a linearity file as two lists.
@@ -72,9 +74,40 @@ def gain(inputs, outputs):
 
 def write_csv(path, inputs, outputs, inl):
     with open(path, "w") as handle:
-        handle.write("input_v,output_v,inl_lsb\n")
+        handle.write(CSV_HEADER + "\n")
         for row in zip(inputs, outputs, inl):
             handle.write(",".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def read_csv(path):
+    """Columns input_v, output_v and inl_lsb of a CSV that write_csv made.
+
+    A missing file, another header, a row of another width, a word that is not
+    a finite number or fewer than two rows raises ValueError.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != CSV_HEADER:
+        raise ValueError(f"{path}: the first line must be {CSV_HEADER}")
+    columns = ([], [], [])
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        if len(words) != 3:
+            raise ValueError(f"{path}:{number}: {len(words)} fields, expected 3")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {line}") from None
+        if not all(map(math.isfinite, values)):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    return columns
 
 
 def main(argv=None):

@@ -129,6 +129,45 @@ class Load(unittest.TestCase):
             self.load("-0.25 1.0\n0.25 -0.98\n0.0 0.01\n")
 
 
+class ReadCsv(unittest.TestCase):
+    def setUp(self):
+        self.directory = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.directory)
+
+    def read(self, text):
+        return linearity.read_csv(write(self.directory, "corner.csv", text))
+
+    def test_round_trip(self):
+        outputs = bowed(0.5 * LSB)
+        inl, _ = linearity.end_point_inl(INPUTS, outputs)
+        path = os.path.join(self.directory, "corner.csv")
+        linearity.write_csv(path, INPUTS, outputs, inl)
+        inputs, read_outputs, read_inl = linearity.read_csv(path)
+        self.assertEqual(len(inputs), 256)
+        self.assertAlmostEqual(read_outputs[0], outputs[0], places=8)
+        self.assertAlmostEqual(max(read_inl), 0.5, places=4)
+
+    def test_missing_file(self):
+        with self.assertRaises(ValueError):
+            linearity.read_csv(os.path.join(self.directory, "absent.csv"))
+
+    def test_other_header(self):
+        with self.assertRaises(ValueError):
+            self.read("output_v,input_v,inl_lsb\n0,0,0\n1,1,0\n")
+
+    def test_garbled_row(self):
+        with self.assertRaises(ValueError):
+            self.read("input_v,output_v,inl_lsb\n0,0,0\n1,1x,0\n")
+
+    def test_short_row(self):
+        with self.assertRaises(ValueError):
+            self.read("input_v,output_v,inl_lsb\n0,0,0\n1,1\n")
+
+    def test_one_row(self):
+        with self.assertRaises(ValueError):
+            self.read("input_v,output_v,inl_lsb\n0,0,0\n")
+
+
 class Main(unittest.TestCase):
     def setUp(self):
         self.directory = tempfile.mkdtemp()
