@@ -23,7 +23,7 @@ $(BENCHES): build/extracted/levra_ota_edges.spice
 # ------------------------------------------------------------------------------
 # Whole sign-off and tests
 # ------------------------------------------------------------------------------
-test: unit model-test pending extract signoff
+test: unit pending extract signoff
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
@@ -31,7 +31,8 @@ unit:
 # ------------------------------------------------------------------------------
 # Channel model
 # ------------------------------------------------------------------------------
-# The model's testbench names its parameter files from the project's root.
+# The model's testbench names its parameter files from the project's root. The
+# unit tests run it too, so make test leaves this target out.
 MODEL_BUILD = build/model
 
 .PHONY: model-test linearity

@@ -8,34 +8,47 @@ import sys
 CSV_HEADER = "input_v,output_v,inl_lsb"
 
 
-def load(path):
-    """Input and output columns of a linearity file as two lists.
+def table(path, width, separator=None, header=None):
+    """Columns of a file of finite numbers, width to a line.
 
-    Lines starting with '#' and blank lines are skipped. Every other line holds
-    exactly two numbers, the input step and the output change. A missing file,
-    a line of another width, a word that is not a finite number, fewer than
-    three rows or an input that does not rise raises ValueError.
+    Blank lines and lines starting with '#' are skipped. With header, the first
+    other line must be exactly that. A missing file, a line of another width or
+    a word that is not a finite number raises ValueError.
     """
     try:
         with open(path) as handle:
-            lines = list(handle)
+            lines = [(number, line.strip()) for number, line in enumerate(handle, 1)
+                     if line.strip() and not line.strip().startswith("#")]
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
-    inputs, outputs = [], []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2:
-            raise ValueError(f"{path}:{number}: {len(words)} columns, expected 2 (input and output)")
+    if header is not None:
+        if not lines or lines[0][1] != header:
+            raise ValueError(f"{path}: the first line must be {header}")
+        lines = lines[1:]
+    columns = [[] for _ in range(width)]
+    for number, line in lines:
+        words = line.split(separator)
+        if len(words) != width:
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {width}")
         try:
-            pair = [float(word) for word in words]
+            values = [float(word) for word in words]
         except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        if not all(map(math.isfinite, pair)):
+            raise ValueError(f"{path}:{number}: not a number in {line}") from None
+        if not all(map(math.isfinite, values)):
             raise ValueError(f"{path}:{number}: a value is not finite")
-        inputs.append(pair[0])
-        outputs.append(pair[1])
+        for column, value in zip(columns, values):
+            column.append(value)
+    return columns
+
+
+def load(path):
+    """Input and output columns of a linearity file as two lists.
+
+    Every line holds the input step and the output change. Fewer than three
+    rows or an input that does not rise raises ValueError, as does anything
+    that table() refuses.
+    """
+    inputs, outputs = table(path, 2)
     if len(inputs) < 3:
         raise ValueError(f"{path}: {len(inputs)} rows, at least 3 are needed")
     if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
@@ -82,29 +95,10 @@ def write_csv(path, inputs, outputs, inl):
 def read_csv(path):
     """Columns input_v, output_v and inl_lsb of a CSV that write_csv made.
 
-    A missing file, another header, a row of another width, a word that is not
-    a finite number or fewer than two rows raises ValueError.
+    Another header or fewer than two rows raises ValueError, as does anything
+    that table() refuses.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != CSV_HEADER:
-        raise ValueError(f"{path}: the first line must be {CSV_HEADER}")
-    columns = ([], [], [])
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split(",")
-        if len(words) != 3:
-            raise ValueError(f"{path}:{number}: {len(words)} fields, expected 3")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {line}") from None
-        if not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number}: a value is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
+    columns = table(path, 3, ",", CSV_HEADER)
     if len(columns[0]) < 2:
         raise ValueError(f"{path}: fewer than two rows")
     return columns

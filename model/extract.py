@@ -1,11 +1,9 @@
 # ==============================================================================
 # extract.py  Channel model parameters from the block simulations
 # ==============================================================================
-import argparse
 import bisect
 import math
 import re
-import sys
 
 from measure import waveform
 
@@ -265,42 +263,3 @@ def read_parameters(path):
     if any(after[0] <= before[0] for before, after in zip(points, points[1:])):
         raise ValueError(f"{path}: a transfer output level appears twice")
     return dict(scalars, transfer=points)
-
-
-# ------------------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------------------
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print channel model parameters from block simulation output.")
-    parser.add_argument("kind", choices=("transfer", "caps", "settling"))
-    parser.add_argument("file", help="ngspice log, or a wrdata file of v(outp,outn) for settling")
-    parser.add_argument("--step", type=float, default=4.0e-6, help="time of the step, s")
-    parser.add_argument("--read", type=float, default=10.3e-6, help="time of the read point, s")
-    arguments = parser.parse_args(argv)
-    try:
-        if arguments.kind == "settling":
-            time, vectors = waveform.load(arguments.file)
-            tau, slew = settling(time, vectors[0], arguments.step, arguments.read)
-            print(f"tau = {tau!r}")
-            print(f"slew = {slew!r}")
-            return 0
-        try:
-            with open(arguments.file) as handle:
-                text = handle.read()
-        except OSError as error:
-            raise ValueError(f"{arguments.file}: {error.strerror}") from None
-        if arguments.kind == "transfer":
-            for vod, vid, cm_error in transfer_points(text):
-                print(f"transfer {vod!r} {vid!r} {cm_error!r}")
-        else:
-            for name, ratio in capacitor_ratios(text).items():
-                print(f"{name} = {ratio!r}")
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

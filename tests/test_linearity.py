@@ -9,6 +9,7 @@ import tempfile
 import unittest
 
 from measure import linearity
+from model import extract
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -210,19 +211,6 @@ class Main(unittest.TestCase):
 # ------------------------------------------------------------------------------
 # The bench on the model, against the charge balance solved here
 # ------------------------------------------------------------------------------
-def read_parameters(path):
-    scalars, points = {}, []
-    with open(path) as handle:
-        for words in (line.split() for line in handle):
-            if not words or words[0].startswith("#"):
-                continue
-            if words[0] == "transfer":
-                points.append((float(words[1]), float(words[2])))
-            else:
-                scalars[words[0]] = float(words[1])
-    return scalars, points
-
-
 def transfer(points, level):
     segment = 0
     while segment < len(points) - 2 and level > points[segment + 1][0]:
@@ -244,7 +232,8 @@ def root(function, low=-4.0, high=4.0):
 
 def reference_outputs(path, inputs):
     """VOD change for each TESTP - TESTN step, from the two charge balances."""
-    scalars, points = read_parameters(path)
+    scalars = extract.read_parameters(path)
+    points = scalars["transfer"]
     share_sig = 1 / (scalars["cs_cf_sig"] + 1 + scalars["cin_cf_sig"])
     share_ref = 1 / (scalars["cs_cf_ref"] + 1 + scalars["cin_cf_ref"])
     vod_az = root(lambda vod: -vod - transfer(points, vod))

@@ -3,15 +3,12 @@
 # ==============================================================================
 import math
 import os
-import subprocess
-import sys
 import tempfile
 import unittest
 
 from model import extract
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def case(name):
@@ -357,31 +354,6 @@ class ParameterFile(unittest.TestCase):
         del partial["cin_cf_ref"]
         with self.assertRaises(ValueError):
             extract.write_parameters(self.path, "tt", partial, offset_transfer(), 1e-7, 1e7)
-
-
-# ------------------------------------------------------------------------------
-# Command line
-# ------------------------------------------------------------------------------
-
-class CommandLine(unittest.TestCase):
-    def run_extract(self, *arguments):
-        return subprocess.run([sys.executable, "-m", "model.extract", *arguments], cwd=ROOT,
-                              capture_output=True, text=True)
-
-    def test_caps(self):
-        result = self.run_extract("caps", os.path.join(CASES, "cds_caps_ss_hot.log"))
-        self.assertEqual(result.returncode, 0, result.stderr)
-        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertAlmostEqual(float(figures["cs_cf_sig"]), 3.99813, delta=1e-5)
-
-    def test_garbled_log_fails(self):
-        result = self.run_extract("transfer", os.path.join(CASES, "ota_transfer_short_line.log"))
-        self.assertEqual(result.returncode, 1)
-        self.assertEqual(result.stdout, "")
-
-    def test_missing_file_fails(self):
-        result = self.run_extract("caps", os.path.join(CASES, "absent.log"))
-        self.assertEqual(result.returncode, 1)
 
 
 if __name__ == "__main__":
