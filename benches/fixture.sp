@@ -11,7 +11,7 @@
 * pixel and column line
 xpd   pd 0                 levra_photodiode fill={fill} fill_next={fill_next}
 +     fill_third={fill_third} start={trow+1.6u}
-xpix  pd tx rst sel col vdd 0 levra_pixel
+xpix  pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col col 0 2p
 
 * channel and its next stage

@@ -11,6 +11,7 @@
 
 * supplies and bias current
 vsupply vdd   0 {vdd}
+vpixel  vdd_pix 0 {vdd}
 iibias  vdd   ibias {ibias}
 ribias  ibias 0 50meg
 cibias  ibias 0 0.5p
@@ -22,7 +23,7 @@ vsel  sel 0 {vrst}
 vrst  rst 0 {vrst}
 vtx   tx  0 0
 xpd   pd 0 levra_photodiode
-xpix  pd tx rst sel col vdd 0 levra_pixel
+xpix  pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col col 0 2p
 
 * channel blocks in the gain phase, pixel mode

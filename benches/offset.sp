@@ -7,6 +7,7 @@
 
 * supplies and bias current
 vsupply vdd   0 {vdd}
+vpixel  vdd_pix 0 {vdd}
 iibias  vdd   ibias {ibias}
 ribias  ibias 0 50meg
 cibias  ibias 0 0.5p

@@ -7,13 +7,14 @@
 
 * supplies and bias current
 vsupply vdd   0 {vdd}
+vpixel  vdd_pix 0 {vdd}
 iibias  vdd   ibias {ibias}
 ribias  ibias 0 50meg
 cibias  ibias 0 0.5p
 
 * pixel, column line and column source
 xpd     pd 0 levra_photodiode
-xpix    pd tx rst sel col vdd 0 levra_pixel
+xpix    pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col  col 0 2p
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
 xcolsrc col vbcol vbcolc 0 levra_colsrc

@@ -8,6 +8,7 @@
 
 * supplies and bias current, ramped from zero until the first row
 vsupply vdd   0 pwl(0 0 {trow} {vdd})
+vpixel  vdd_pix 0 pwl(0 0 {trow} {vdd})
 iibias  vdd   ibias pwl(0 0 {trow} {ibias})
 ribias  ibias 0 50meg
 cibias  ibias 0 0.5p
