@@ -6,7 +6,7 @@
 .include benches/photodiode.sp
 .include benches/row_timing.sp
 
-.param vocm=0.8 test_en=0 fill=0 fill_next=0 fill_third=0 ramp=0
+.param vocm=0.8 test_en=0 fill=0 fill_next=0 fill_third=0 ramp=0 test_source=1k
 
 * pixel and column line
 xpd   pd 0                 levra_photodiode fill={fill} fill_next={fill_next}
@@ -25,8 +25,9 @@ cload_n outn 0 1p
 .nodeset v(outp)=0.8 v(outn)=0.8 v(xdut.vcms)=0.8
 
 * common-mode reference and test enable
+* test_source=1e15 leaves TEST_EN undriven.
 * With ramp=1 VOCM rises from zero with the supply, until the first row.
 vvocm vocm_src 0 pwl(0 {vocm*(1-ramp)} {trow} {vocm})
 rvocm vocm_src vocm 1k
 vten  ten_src  0 {test_en}
-rten  ten_src  test_en 1k
+rten  ten_src  test_en {test_source}

@@ -4,7 +4,7 @@
 * fill, fill_next and fill_third are the signals of the first three rows as
 * fractions of full scale. charge_full is the charge that moves the column by
 * about 250 mV at tt.
-.subckt levra_photodiode PD VSS fill=0 fill_next=0 fill_third=0 charge_full=1.05f
+.subckt levra_photodiode PD VSS fill=0 fill_next=0 fill_third=0 charge_full=1.08f
 + start=1.6u length=1.6u rowtime=10u edge=5n well=2f replica_current=100p
 
 * well
@@ -29,11 +29,14 @@ iphoto PD VSS pwl(0 0
 * The well is emptied to the level that the transfer gate leaves, taken from a
 * replica of that gate at its tail current, while the row is in reset. The
 * anchor is a switch because a fixed resistor high enough to hold the packet
-* loses to gmin across the junctions and leaves a dark charge.
-vreplica  gate  VSS   {vdd}
-xreplica  gate  gate  empty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-ireplica  empty VSS   {replica_current}
-vpin      pin   VSS   pulse(0 1 {start-1.4u} {edge} {edge} {1u-edge} {rowtime})
-spin      PD    empty pin VSS pinning
+* loses to gmin across the junctions and leaves a dark charge. The replica's
+* level is buffered, because at 100 pA it could not pull a bright row's well
+* back up within the window and the next row read 0.38 mV high at the column.
+vreplica  gate   VSS   {vdd}
+xreplica  gate   gate  empty VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+ireplica  empty  VSS   {replica_current}
+epinned   pinned VSS   empty VSS 1
+vpin      pin    VSS   pulse(0 1 {start-1.4u} {edge} {edge} {1u-edge} {rowtime})
+spin      PD     pinned pin VSS pinning
 .model pinning sw vt=0.5 vh=0 ron=1meg roff=1e15
 .ends levra_photodiode

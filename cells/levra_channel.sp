@@ -12,6 +12,11 @@ xcds    COL TESTP TESTN TEST_EN AZ VOCM inp inn OUTP OUTN VDD VSS levra_cds
 xdrv    AZ az_ota azb_ota VDD VSS                    levra_driver
 xota    inp inn OUTP OUTN VOCM vcms vcms az_ota azb_ota vbp vbpc vbn vbnc VDD VSS levra_ota
 
+* test enable pull-down
+* A sink of about 65 nA from the column source's gate, so an open pin selects
+* the pixel and a tester driving it high sees no more than that.
+xten    TEST_EN vbcol VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * bias wiring to the amplifier
 cw_vbp    vbp    VSS 20f
 cw_vbpc   vbpc   VSS 20f
