@@ -226,3 +226,17 @@ In batch mode ngspice runs the deck's ``.tran`` again after a control block that
 calls ``run``, and the second pass's ``param`` measure failed. The same happened
 to the model bench's transistor ``cds_gain`` run, which printed every figure
 twice and took twice as long. Both control blocks now end with ``quit``.
+
+22. Lag from the bench photodiode's empty level
+-----------------------------------------------
+
+A dark row after a full-scale row read 0.38 mV higher at the column than a dark
+row after a dark one (run ``lag``, tt), while the channel alone recovered within
+0.003 mV. Probes of the same run showed the photodiode 6.3 mV low at the end of
+the next reset window and every later node equal. The empty level came from a
+replica of the transfer gate at 100 pA, which could pull a bright row's well back
+up only slowly through its subthreshold current. The replica's level is now
+buffered in the bench model, the lag is 0.0013 mV at tt and 0.0001 mV at ss_hot
+after a twice full-scale row, and the full-scale charge was raised from 1.05 to
+1.08 fC, because the first row no longer starts above the empty level, to keep a
+250 mV column swing (250.2 mV at tt, run ``channel``).
