@@ -15,7 +15,7 @@ xpix  pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col col 0 2p
 
 * channel and its next stage
-xdut  col testp testn test_en az vocm ibias outp outn vdd 0 levra_channel
+xdut  col testp testn test_en az vocm vref ibias outp outn vdd 0 levra_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 
@@ -24,9 +24,11 @@ cload_n outn 0 1p
 * starting guess at VOCM on the outputs and the sensed node keeps it away.
 .nodeset v(outp)=0.8 v(outn)=0.8 v(xdut.vcms)=0.8
 
-* common-mode reference and test enable
-* With ramp=1 VOCM rises from zero with the supply, until the first row.
+* common-mode and sampling references, test enable
+* With ramp=1 VOCM and VREF rise from zero with the supply, until the first row.
 vvocm vocm_src 0 pwl(0 {vocm*(1-ramp)} {trow} {vocm})
 rvocm vocm_src vocm 1k
+vvref vref_src 0 pwl(0 {vocm*(1-ramp)} {trow} {vocm})
+rvref vref_src vref 1k
 vten  ten_src  0 {test_en}
 rten  ten_src  test_en 1k

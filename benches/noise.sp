@@ -29,9 +29,10 @@ cw_col col 0 2p
 * channel blocks in the gain phase, pixel mode
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
 xcolsrc col vbcol vbcolc 0 levra_colsrc
-xcds    col testp testn 0 0 vocm inp inn outp outn vdd 0 levra_cds
+xcds    col testp testn 0 0 vref inp inn outp outn vdd 0 levra_cds
 xdrv    0 az_ota azb_ota vdd 0 levra_driver
-xota    inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+xota    inp inn outp outn vocm_filtered vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+xvocm   vocm vocm_filtered 0 levra_vocm_filter
 
 * The detector's xhigh_po model can settle on a false operating point with its
 * leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
@@ -48,6 +49,7 @@ rdc_ref inp outn 10g noisy=0
 
 * references
 vvocm  vocm  0 {vocm} ac 1
+vvref  vref  0 {vocm}
 vtestp testp 0 {vocm}
 vtestn testn 0 {vocm}
 

@@ -17,9 +17,10 @@ cibias  ibias 0 0.5p
 * The amplifier outputs (ota_outp, ota_outn) and the sensed node (vcms) are
 * split from the rest of the channel by the probes below.
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
-xcds    col testp testn test_en az vocm inp inn outp outn vdd 0 levra_cds
+xcds    col testp testn test_en az vref inp inn outp outn vdd 0 levra_cds
 xdrv    az az_ota azb_ota vdd 0 levra_driver
-xota    inp inn ota_outp ota_outn vocm vcms vcmg az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+xota    inp inn ota_outp ota_outn vocm_filtered vcms vcmg az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+xvocm   vocm vocm_filtered 0 levra_vocm_filter
 
 * The detector's xhigh_po model can settle on a false operating point with its
 * leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
@@ -46,9 +47,15 @@ rdc_ref inp outn 1e15
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------
-* test mode, tester pins idle at VOCM
+* References through 1 kOhm in test mode. In pixel mode each is a column's
+* share of the array's reference, 400 kOhm and 50 fF.
 vvocm   vocm_src  0 {vocm}
 rvocm   vocm_src  vocm    1k
+cvocm   vocm      0       50f
+rvref   vocm_src  vref    1k
+cvref   vref      0       50f
+
+* test mode first, tester pins idle at VOCM
 vten    ten_src   0 {vdd}
 rten    ten_src   test_en 1k
 vtestp  testp_src 0 {vocm}
@@ -94,6 +101,9 @@ iprobe_cm 0    vcms     dc 0 ac 0
 * 180 + phase(T) as the margin. A loop with no crossing, or with positive
 * feedback, gets no margin and fails the run.
 
+* Test mode writes loop_gain.txt and loop_az.txt, and pixel mode, with the
+* column at its reset level, loop_pixel_gain.txt and loop_pixel_az.txt.
+*
 * The DC loop gain is read as the peak of |T|, because leakage on the floating
 * inputs rolls the gain-phase loop off below about 10 Hz at 105 C.
 .control
@@ -104,52 +114,62 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* gain phase, then the same runs with AZ closed
-foreach phase gain az
-  op
-  let vcms_v = v(vcms)
-  echo "vcms_{$phase}_v = $&vcms_v"
+* test mode, then pixel mode, each in the gain phase and then with AZ closed
+set prefix = ""
+foreach mode test pixel
+  foreach phase gain az
+    op
+    let vcms_v = v(vcms)
+    echo "vcms_{$prefix}{$phase}_v = $&vcms_v"
 
-  * differential loop
-  alter vprobe_p acmag=0.5
-  alter vprobe_n acmag=0.5
-  ac dec 20 1 1g
-  let tv = -(v(ota_outp) - v(ota_outn))/(v(outp) - v(outn))
-  set voltage_run = $curplot
-  alter vprobe_p acmag=0
-  alter vprobe_n acmag=0
+    * differential loop
+    alter vprobe_p acmag=0.5
+    alter vprobe_n acmag=0.5
+    ac dec 20 1 1g
+    let tv = -(v(ota_outp) - v(ota_outn))/(v(outp) - v(outn))
+    set voltage_run = $curplot
+    alter vprobe_p acmag=0
+    alter vprobe_n acmag=0
 
-  alter iprobe_p acmag=0.5
-  alter iprobe_n acmag=0.5
-  ac dec 20 1 1g
-  let probe_current = i(vprobe_p) - i(vprobe_n)
-  let ti = -(1 + probe_current)/probe_current
-  let tv = {$voltage_run}.tv
-  let loop_dm = (tv*ti - 1)/(tv + ti + 2)
-  set differential_run = $curplot
-  alter iprobe_p acmag=0
-  alter iprobe_n acmag=0
+    alter iprobe_p acmag=0.5
+    alter iprobe_n acmag=0.5
+    ac dec 20 1 1g
+    let probe_current = i(vprobe_p) - i(vprobe_n)
+    let ti = -(1 + probe_current)/probe_current
+    let tv = {$voltage_run}.tv
+    let loop_dm = (tv*ti - 1)/(tv + ti + 2)
+    set differential_run = $curplot
+    alter iprobe_p acmag=0
+    alter iprobe_n acmag=0
 
-  * common-mode loop
-  alter vprobe_cm acmag=1
-  ac dec 20 1 1g
-  let tv = -v(vcms)/v(vcmg)
-  set voltage_run = $curplot
-  alter vprobe_cm acmag=0
+    * common-mode loop
+    alter vprobe_cm acmag=1
+    ac dec 20 1 1g
+    let tv = -v(vcms)/v(vcmg)
+    set voltage_run = $curplot
+    alter vprobe_cm acmag=0
 
-  alter iprobe_cm acmag=1
-  ac dec 20 1 1g
-  let probe_current = i(vprobe_cm)
-  let ti = -(1 + probe_current)/probe_current
-  let tv = {$voltage_run}.tv
-  let loop_cm = (tv*ti - 1)/(tv + ti + 2)
-  let loop_dm = {$differential_run}.loop_dm
-  alter iprobe_cm acmag=0
+    alter iprobe_cm acmag=1
+    ac dec 20 1 1g
+    let probe_current = i(vprobe_cm)
+    let ti = -(1 + probe_current)/probe_current
+    let tv = {$voltage_run}.tv
+    let loop_cm = (tv*ti - 1)/(tv + ti + 2)
+    let loop_dm = {$differential_run}.loop_dm
+    alter iprobe_cm acmag=0
 
-  * return ratios, complex
-  wrdata loop_{$phase}.txt loop_dm loop_cm
+    * return ratios, complex
+    wrdata loop_{$prefix}{$phase}.txt loop_dm loop_cm
 
-  alter vaz dc=$supply
+    alter vaz dc=$supply
+  end
+
+  * pixel mode through the array's share of each reference
+  set prefix = "pixel_"
+  alter vaz dc=0
+  alter vten dc=0
+  alter rvocm 400k
+  alter rvref 400k
 end
 .endc
 .end

@@ -1,16 +1,21 @@
 * ==============================================================================
 * levra_channel.sp  Column readout channel, top level
 * ==============================================================================
-.subckt levra_channel COL TESTP TESTN TEST_EN AZ VOCM IBIAS OUTP OUTN VDD VSS
+.subckt levra_channel COL TESTP TESTN TEST_EN AZ VOCM VREF IBIAS OUTP OUTN VDD VSS
 
 * bias and column load
 xbias   IBIAS VDD VSS vbp vbpc vbn vbnc vbcol vbcolc levra_bias
 xcolsrc COL vbcol vbcolc VSS                         levra_colsrc
 
 * CDS network and amplifier
-xcds    COL TESTP TESTN TEST_EN AZ VOCM inp inn OUTP OUTN VDD VSS levra_cds
+* Cs_ref samples VREF, not VOCM. Its signal charge on a shared VOCM closed a
+* loop through the common-mode feedback that oscillated.
+xcds    COL TESTP TESTN TEST_EN AZ VREF inp inn OUTP OUTN VDD VSS levra_cds
 xdrv    AZ az_ota azb_ota VDD VSS                    levra_driver
-xota    inp inn OUTP OUTN VOCM vcms vcms az_ota azb_ota vbp vbpc vbn vbnc VDD VSS levra_ota
+xota    inp inn OUTP OUTN vocm_filtered vcms vcms az_ota azb_ota vbp vbpc vbn vbnc VDD VSS levra_ota
+
+* common-mode reference
+xvocm   VOCM vocm_filtered VSS                       levra_vocm_filter
 
 * bias wiring to the amplifier
 cw_vbp    vbp    VSS 20f
