@@ -7,7 +7,7 @@
 .include benches/row_timing.sp
 
 .param vdd=1.8 vrst=3.3 ibias=1u vocm=0.8 fill=1 fill_next=1 fill_third=0
-.param rshare=400k cshare=50f
+.param rshare=400k cshare=50f rshare_ref=400k cshare_ref=50f
 
 * supplies and bias current
 vsupply vdd     0 {vdd}
@@ -43,8 +43,8 @@ rvocm    vocm_src  vocm_share {rshare}
 cvocm    vocm_share 0         {cshare}
 vadm     vocm_share vocm      dc 0 ac 0
 
-rvref    vocm_src  vref_share {rshare}
-cvref    vref_share 0         {cshare}
+rvref    vocm_src  vref_share {rshare_ref}
+cvref    vref_share 0         {cshare_ref}
 vadm_ref vref_share vref      dc 0 ac 0
 
 * pixel mode, tester pins idle at VOCM
@@ -104,6 +104,8 @@ save v(vdd) v(rst) v(vocm) v(vref) v(xdut.vocm_filtered) i(vadm) i(vadm_ref)
 op
 let supply = v(vdd)
 let row_rail = v(rst)
+let filtered = v(xdut.vocm_filtered)
+echo "vocm_filtered_v = $&filtered"
 set supply = "$&supply"
 set row_rail = "$&row_rail"
 alter @vrowsel[pulse] = [ $row_rail $row_rail 0 1n 1n 1 2 ]

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Signoff's netlist holds the OTA alone. The block decks include the cells that
 # they need, as ota_ac does, and the channel's fixture includes none.
-CHANNEL_CELLS = ["levra_pixel", "levra_colsrc", "levra_bias", "levra_tgate", "levra_driver"]
+CHANNEL_CELLS = ["levra_pixel", "levra_colsrc", "levra_bias", "levra_tgate", "levra_driver",
+                 "levra_vocm_filter"]
 
 # step and read times of benches/cds_gain.sp (trow + 3.5 us, trow + 9.8 us)
 STEP_TIME = 4.0e-6
