@@ -66,7 +66,8 @@ rtestn  testn_src testn 1k
 *
 * The admittance runs hold the pixel in reset with its row selected, so that the
 * column sits at its reset level, and take each pin's current over its voltage
-* in pixel and test mode, each with AZ closed and open.
+* in pixel and test mode, each with AZ closed and open. Each pin's load is its
+* capacitance at 10 kHz.
 .control
 set num_threads=1
 save v(col) v(outp) v(outn) v(vocm) v(vref) i(vadm) i(vadm_ref)
@@ -125,21 +126,27 @@ foreach mode pixel test
     ac dec 50 10k 100meg
     alter vadm acmag=0
     let conductance = 1e6*real(i(vadm)/v(vocm))
+    let load = 1e15*imag(i(vadm)/v(vocm))/(2*pi*frequency)
     let filter_db = db(v(xdut.vocm_filtered)/v(vocm))
     meas ac least min conductance
+    meas ac load_low find load at=10k
     meas ac corner when filter_db=-3
     let corner_khz = corner/1e3
     set vocm_least = "$&least"
     echo "vocm_conductance_{$mode}_{$phase}_us = $vocm_least"
+    echo "vocm_load_{$mode}_{$phase}_ff = $&load_low"
     echo "vocm_filter_{$mode}_{$phase}_khz = $&corner_khz"
 
     alter vadm_ref acmag=1
     ac dec 50 10k 100meg
     alter vadm_ref acmag=0
     let conductance_ref = 1e6*real(i(vadm_ref)/v(vref))
+    let load_ref = 1e15*imag(i(vadm_ref)/v(vref))/(2*pi*frequency)
     meas ac least_ref min conductance_ref
+    meas ac load_ref_low find load_ref at=10k
     set vref_least = "$&least_ref"
     echo "vref_conductance_{$mode}_{$phase}_us = $vref_least"
+    echo "vref_load_{$mode}_{$phase}_ff = $&load_ref_low"
 
     if $runs = 0
       set lowest = $vocm_least
