@@ -8,7 +8,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 BENCHES = cds_gain ota_ac settling stability output_cm noise power offset channel startup \
-          switch pixel lag ota_op
+          vocm_source overexposure supply switch pixel lag ota_op
 
 .PHONY: all test unit layout layout-picture extract signoff pending review mismatch crossings bias $(BENCHES)
 

@@ -240,3 +240,40 @@ buffered in the bench model, the lag is 0.0013 mV at tt and 0.0001 mV at ss_hot
 after a twice full-scale row, and the full-scale charge was raised from 1.05 to
 1.08 fC, because the first row no longer starts above the empty level, to keep a
 250 mV column swing (250.2 mV at tt, run ``channel``).
+
+23. VOCM oscillating on a shared reference
+------------------------------------------
+
+Fed through a column's share of a shared reference (400 kOhm and 50 fF), VOCM
+swung 134 mV peak to peak through the row and the channel gain was 3.891 at tt
+(run ``vocm_source``, before the fix). The pin's input conductance was -8.7 uS
+in one phase and -12.3 uS in another, because Cs_ref drew its signal charge from
+VOCM, which also set the error amplifier's reference, and the loop through the
+common-mode feedback closed on the pin. Cs_ref now samples its own pin, VREF,
+and VOCM reaches the error amplifier through a low-pass of its own.
+
+24. A low-pass alone on VOCM
+----------------------------
+
+A first fix put a 266 kOhm and 2 pF low-pass between VOCM and the error
+amplifier and left Cs_ref on VOCM. The conductance became positive and the gain
+3.9818 at tt, but VOCM still moved 28.0 mV from the end of AZ to the read,
+because the pin's own 400 kOhm carried Cs_ref's signal charge of about 100 fC a
+row, which no filter behind the pin can remove. The VREF pin of failure 23
+carries that charge now.
+
+25. VREF alone on the shared pins
+---------------------------------
+
+With Cs_ref on VREF and VOCM wired straight to the error amplifier's gate, the
+VOCM pin's conductance was -6.24 uS at 100 MHz, which is the error amplifier's
+gate, and its ripple 4.79 mV (run ``vocm_source``, tt). The filter's series
+resistor, 143 um of xhigh_po (about 1.1 MOhm) with 0.5 pF of MIM, holds the
+conductance positive and the ripple under 0.3 mV at every corner.
+
+26. Model bench missing a channel cell
+--------------------------------------
+
+Once the VOCM filter became a cell of its own, the model bench stopped with
+"unknown subckt levra_vocm_filter", because it lists the channel's cells itself.
+The filter was added to that list.
