@@ -17,7 +17,7 @@ cibias  ibias 0 0.5p
 * bias generator and amplifier
 * The amplifier is biased as in the channel so that its input capacitance,
 * which depends on the operating point of the pair, is counted in Cin.
-xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
+xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
 xdrv   az az_ota azb_ota vdd 0 levra_driver
 xota   inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 .nodeset v(vcms)=0.8

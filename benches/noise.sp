@@ -27,8 +27,8 @@ xpix  pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col col 0 2p
 
 * channel blocks in the gain phase, pixel mode
-xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
-xcolsrc col vbcol vbcolc 0 levra_colsrc
+xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
+xcolsrc col vbcol vbcolc vclamp 0 vdd 0 levra_colsrc
 xcds    col testp testn 0 0 vocm inp inn outp outn vdd 0 levra_cds
 xdrv    0 az_ota azb_ota vdd 0 levra_driver
 xota    inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota

@@ -17,7 +17,7 @@ ribias  ibias 0 50meg
 cibias  ibias 0 0.5p
 
 * bias generator and amplifier
-xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
+xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
 xdrv   az az_ota azb_ota vdd 0 levra_driver
 xota   inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 

@@ -16,8 +16,8 @@ cibias  ibias 0 0.5p
 xpd     pd 0 levra_photodiode
 xpix    pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col  col 0 2p
-xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
-xcolsrc col vbcol vbcolc 0 levra_colsrc
+xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
+xcolsrc col vbcol vbcolc vclamp az vdd_clamp 0 levra_colsrc
 cw_vbcol  vbcol  0 10f
 cw_vbcolc vbcolc 0 10f
 
@@ -27,6 +27,14 @@ vrowrst rst_src 0 pwl(0 {vrst} 1.2u {vrst} {1.2u+tedge} 0)
 vselhold sel_hold sel_src 0
 rrowsel sel_hold sel 1k
 rrowrst rst_src rst 1k
+
+* The column source's own supply carries only the clamp current.
+vclampsupply vdd_clamp 0 {vdd}
+
+* auto-zero, high from the row start as in a row
+vrowaz  az_row 0 pwl(0 0 0.2u 0 {0.2u+tedge} {vdd})
+vazhold az_src az_row 0
+rrowaz  az_src az 1k
 
 * transfer gate held off
 vrowtx  tx_src 0 0
@@ -41,7 +49,7 @@ rrowtx  tx_src tx 1k
 * the drain of the pixel follower still on VDD.
 .control
 set num_threads=1
-save v(col) v(xpix.fd) v(sel_src) v(vdd) v(xcolsrc.mid) @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(col) v(xpix.fd) v(sel_src) v(vdd) v(xcolsrc.mid) i(vclampsupply) @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 
 tran 1n 3u
 meas tran fd_in_reset find v(xpix.fd) at=1.15u
@@ -53,6 +61,7 @@ let fd_hard_reset = 1000*(supply - fd_in_reset)
 let feedthrough = 1000*(fd_in_reset - fd_reset)
 set fd_hard_reset_value = "$&fd_hard_reset"
 set feedthrough_value = "$&feedthrough"
+set supply_value = "$&supply"
 let fd_dark = fd_reset - 0.02
 let fd_mid_high = fd_reset - 0.24
 let fd_mid_low = fd_reset - 0.26
@@ -85,6 +94,7 @@ let slope_ratio = slope_dark/slope_mid
 let colsrc_margin_mv = 1000*cascode_low
 let colsrc_sink_margin_mv = 1000*sink_low
 let col_low_v = col_low
+
 echo "col_reset_v = $col_reset_value"
 echo "fd_reset_v = $fd_reset_value"
 echo "fd_hard_reset_mv = $fd_hard_reset_value"
@@ -95,5 +105,22 @@ echo "slope_ratio = $&slope_ratio"
 echo "col_low_v = $&col_low_v"
 echo "colsrc_margin_mv = $&colsrc_margin_mv"
 echo "colsrc_sink_margin_mv = $&colsrc_sink_margin_mv"
+
+* ------------------------------------------------------------------------------
+* Clamp against the reset level
+* ------------------------------------------------------------------------------
+* The same sweep with AZ high. The clamp counts as conducting once it carries 1 %
+* of the column current, and the spare is the reset level's distance above that.
+alter vazhold dc=$supply_value
+dc vrowrst 3.6 0.6 -2m
+let clamp_current = -i(vclampsupply)
+meas dc clamp_leak  find clamp_current when v(xpix.fd)=$fd_reset_value
+meas dc col_start   find v(col) when clamp_current=30n cross=1
+meas dc col_clamped find v(col) at=0.6
+let clamp_spare = 1000*($col_reset_value - col_start)
+let clamp_leak_na = 1e9*clamp_leak
+echo "clamp_spare_mv = $&clamp_spare"
+echo "clamp_leak_na = $&clamp_leak_na"
+echo "col_clamped_v = $&col_clamped"
 .endc
 .end

@@ -16,7 +16,7 @@ cibias  ibias 0 0.5p
 * ------------------------------------------------------------------------------
 * The amplifier outputs (ota_outp, ota_outn) and the sensed node (vcms) are
 * split from the rest of the channel by the probes below.
-xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
+xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
 xcds    col testp testn test_en az vocm inp inn outp outn vdd 0 levra_cds
 xdrv    az az_ota azb_ota vdd 0 levra_driver
 xota    inp inn ota_outp ota_outn vocm vcms vcmg az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota

@@ -1,7 +1,7 @@
 * ==============================================================================
 * levra_bias.sp  Bias generator, wide-swing cascode gates
 * ==============================================================================
-.subckt levra_bias IBIAS VDD VSS VBP VBPC VBN VBNC VBCOL VBCOLC
+.subckt levra_bias IBIAS VDD VSS VBP VBPC VBN VBNC VBCOL VBCOLC VCLAMP
 
 * ------------------------------------------------------------------------------
 * Input diode, column source gate
@@ -75,5 +75,28 @@ xccs2   VBCOLC VBPC   ccs  VDD sky130_fd_pr__pfet_01v8 w=1.333 l=1   ad=0.387 as
 xccd    VBCOLC VBCOLC ccx  VSS sky130_fd_pr__nfet_01v8 w=0.667 l=0.5 ad=0.193 as=0.193 pd=1.914  ps=1.914
 xcct    ccx    VBCOLC VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42  l=3   ad=0.122 as=0.122 pd=1.42   ps=1.42
 cw_cc   VBCOLC VSS    5f
+
+* ------------------------------------------------------------------------------
+* Clamp level, replica column at 1 uA
+* ------------------------------------------------------------------------------
+* The replica follower is a third of the pixel's at a third of the column
+* current. Its gate sits a quarter of VDD below VDD, which stands for the reset
+* feedthrough, the select device and the spare; the feedthrough scales with the
+* row rail, which is not a pin of the channel but moves with VDD at the corners.
+* A ratio of poly units keeps the resistors' own spread out of the clamp level.
+xcdt1   VDD    crt    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdt2   crt    crg    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb1   crg    crb1   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb2   crb1   crb2   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb3   crb2   crb3   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb4   crb3   crb4   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb5   crb4   crb5   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcdb6   crb5   VSS    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+xcrs    crs    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8     w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
+xcrc    crx    VBCOLC crs  VSS sky130_fd_pr__nfet_01v8     w=1.333 l=0.5 ad=0.387 as=0.387 pd=3.246  ps=3.246
+xcrf    VDD    crg    crx  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5   l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58
+xcdp    VCLAMP VBP    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42  l=8   ad=0.122 as=0.122 pd=1.42   ps=1.42
+xcdd    VCLAMP VCLAMP crx  VSS sky130_fd_pr__nfet_01v8     w=2     l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58
+cw_cl   VCLAMP VSS    5f
 
 .ends levra_bias

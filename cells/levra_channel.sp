@@ -4,8 +4,8 @@
 .subckt levra_channel COL TESTP TESTN TEST_EN AZ VOCM IBIAS OUTP OUTN VDD VSS
 
 * bias and column load
-xbias   IBIAS VDD VSS vbp vbpc vbn vbnc vbcol vbcolc levra_bias
-xcolsrc COL vbcol vbcolc VSS                         levra_colsrc
+xbias   IBIAS VDD VSS vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
+xcolsrc COL vbcol vbcolc vclamp AZ VDD VSS           levra_colsrc
 
 * CDS network and amplifier
 xcds    COL TESTP TESTN TEST_EN AZ VOCM inp inn OUTP OUTN VDD VSS levra_cds
