@@ -112,11 +112,11 @@ echo "colsrc_sink_margin_mv = $&colsrc_sink_margin_mv"
 * The same sweep with AZ high. The clamp counts as conducting once it carries 1 %
 * of the column current, and the spare is the reset level's distance above that.
 alter vazhold dc=$supply_value
-dc vrowrst 3.6 0.6 -2m
+dc vrowrst 3.6 0.6 -5m
 let clamp_current = -i(vclampsupply)
 meas dc clamp_leak  find clamp_current when v(xpix.fd)=$fd_reset_value
 meas dc col_start   find v(col) when clamp_current=30n cross=1
-meas dc col_clamped find v(col) at=0.6
+meas dc col_clamped find v(col) at=0.7
 let clamp_spare = 1000*($col_reset_value - col_start)
 let clamp_leak_na = 1e9*clamp_leak
 echo "clamp_spare_mv = $&clamp_spare"
