@@ -17,7 +17,7 @@ xpd     pd 0 levra_photodiode
 xpix    pd tx rst sel col vdd_pix 0 levra_pixel
 cw_col  col 0 2p
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
-xcolsrc col vbcol vbcolc vclamp az vdd_clamp 0 levra_colsrc
+xcolsrc col vbcol vbcolc vclamp az vdd 0 levra_colsrc
 cw_vbcol  vbcol  0 10f
 cw_vbcolc vbcolc 0 10f
 
@@ -27,9 +27,6 @@ vrowrst rst_src 0 pwl(0 {vrst} 1.2u {vrst} {1.2u+tedge} 0)
 vselhold sel_hold sel_src 0
 rrowsel sel_hold sel 1k
 rrowrst rst_src rst 1k
-
-* The column source's own supply carries only the clamp current.
-vclampsupply vdd_clamp 0 {vdd}
 
 * auto-zero, high from the row start as in a row
 vrowaz  az_row 0 pwl(0 0 0.2u 0 {0.2u+tedge} {vdd})
@@ -49,7 +46,7 @@ rrowtx  tx_src tx 1k
 * the drain of the pixel follower still on VDD.
 .control
 set num_threads=1
-save v(col) v(xpix.fd) v(sel_src) v(vdd) v(xcolsrc.mid) i(vclampsupply) @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(col) v(xpix.fd) v(sel_src) v(vdd) v(xcolsrc.mid) @m.xcolsrc.xclamp.msky130_fd_pr__nfet_01v8[id] @m.xcolsrc.xcas.msky130_fd_pr__nfet_01v8[vdsat] @m.xcolsrc.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 
 tran 1n 3u
 meas tran fd_in_reset find v(xpix.fd) at=1.15u
@@ -73,7 +70,8 @@ set fd_mid_high_value = "$&fd_mid_high"
 set fd_mid_low_value = "$&fd_mid_low"
 set fd_low_value = "$&fd_low"
 
-* The sweep takes the sources' values at time zero, where SEL is still low.
+* The sweep takes the sources' values at time zero, where SEL is still low. AZ
+* is low there too, so this sweep sees the clamp off, as in the signal phase.
 alter vselhold dc=$&rail
 dc vrowrst 3.6 0.6 -2m
 meas dc col_top      find v(col) when v(xpix.fd)=$fd_reset_value
@@ -113,7 +111,7 @@ echo "colsrc_sink_margin_mv = $&colsrc_sink_margin_mv"
 * of the column current, and the spare is the reset level's distance above that.
 alter vazhold dc=$supply_value
 dc vrowrst 3.6 0.6 -5m
-let clamp_current = -i(vclampsupply)
+let clamp_current = @m.xcolsrc.xclamp.msky130_fd_pr__nfet_01v8[id]
 meas dc clamp_leak  find clamp_current when v(xpix.fd)=$fd_reset_value
 meas dc col_start   find v(col) when clamp_current=30n cross=1
 meas dc col_clamped find v(col) at=0.7

@@ -81,9 +81,11 @@ cw_cc   VBCOLC VSS    5f
 * ------------------------------------------------------------------------------
 * The replica follower is a third of the pixel's at a third of the column
 * current. Its gate sits a quarter of VDD below VDD, which stands for the reset
-* feedthrough, the select device and the spare; the feedthrough scales with the
-* row rail, which is not a pin of the channel but moves with VDD at the corners.
-* A ratio of poly units keeps the resistors' own spread out of the clamp level.
+* feedthrough, the select device's drop and the spare. The feedthrough follows
+* the row rail, which is not a pin of the channel but moves with VDD at the
+* corners, and a ratio of poly units keeps the resistors' spread out of the level.
+
+* divider, 2 of 8 units
 xcdt1   VDD    crt    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
 xcdt2   crt    crg    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
 xcdb1   crg    crb1   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
@@ -92,9 +94,13 @@ xcdb3   crb2   crb3   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
 xcdb4   crb3   crb4   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
 xcdb5   crb4   crb5   VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
 xcdb6   crb5   VSS    VSS  sky130_fd_pr__res_xhigh_po_0p35 l=40
+
+* replica column, one sink unit and its cascode
 xcrs    crs    VBCOL  VSS  VSS sky130_fd_pr__nfet_01v8     w=2     l=2   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xcrc    crx    VBCOLC crs  VSS sky130_fd_pr__nfet_01v8     w=1.333 l=0.5 ad=0.387 as=0.387 pd=3.246  ps=3.246
 xcrf    VDD    crg    crx  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5   l=0.5 ad=0.145 as=0.145 pd=1.58   ps=1.58
+
+* copy of the clamp device, about 0.1 uA
 xcdp    VCLAMP VBP    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42  l=8   ad=0.122 as=0.122 pd=1.42   ps=1.42
 xcdd    VCLAMP VCLAMP crx  VSS sky130_fd_pr__nfet_01v8     w=2     l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58
 cw_cl   VCLAMP VSS    5f
