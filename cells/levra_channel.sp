@@ -4,8 +4,8 @@
 .subckt levra_channel COL TESTP TESTN TEST_EN AZ VOCM VREF IBIAS OUTP OUTN VDD VSS
 
 * bias and column load
-xbias   IBIAS VDD VSS vbp vbpc vbn vbnc vbcol vbcolc levra_bias
-xcolsrc COL vbcol vbcolc VSS                         levra_colsrc
+xbias   IBIAS VDD VSS vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
+xcolsrc COL vbcol vbcolc vclamp AZ VDD VSS           levra_colsrc
 
 * CDS network and amplifier
 * Cs_ref samples VREF, not VOCM. Its signal charge on a shared VOCM closed a
