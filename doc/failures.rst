@@ -277,3 +277,29 @@ conductance positive and the ripple under 0.3 mV at every corner.
 Once the VOCM filter became a cell of its own, the model bench stopped with
 "unknown subckt levra_vocm_filter", because it lists the channel's cells itself.
 The filter was added to that list.
+
+27. Clamp level too high in its first cut
+-----------------------------------------
+
+The first clamp level left a spare of -97 to +21 mV between the normal reset
+level and the level at which the clamp conducts (run ``pixel``), so the clamp
+would have pulled on normal rows. The clamp replica's diode took 0.33 uA instead
+of 0.1 uA from a short pfet on VBP, which also starved the replica follower, and
+the offset below the follower was too small. The feed is now a pfet of l = 8 um
+and the offset larger.
+
+28. Clamp offset spread by the resistor corner
+----------------------------------------------
+
+An offset made as the replica current through a poly resistor spread the spare
+by 118 mV over the corners, because the resistor moves by about 15 % either way
+while IBIAS is fixed. The offset is now a ratio of poly units across VDD, which
+brought the spread to 82 mV and the spare to 141 to 214 mV.
+
+29. Clamp spare misread at the hot corners
+------------------------------------------
+
+The spare was first read from the column source's supply current, which also
+carried the clamp enable inverter's leakage (about 6 nA at ff_hot_low), so it
+read 132 mV instead of 141 mV. The pixel bench now reads the clamp device's own
+current.
