@@ -15,7 +15,16 @@ xmp_inv   inb   IN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 * The rail is refreshed from VDD while AZ is high and held through the gain
 * phase, so the OTA's AZB dummies on the sensed node see no supply ripple while
 * the output is formed.
-xmp_hold  rail  inb   VDD   VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xmp_hold  rail  hold  VDD   VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* late opening of the hold switch
+* The switch opens about 25 ns after AZ falls, so VDD, not the reservoir,
+* charges AZB's edge. Drawn from the reservoir, that edge would droop the rail
+* by 50 mV, and the dummies, switched 3 % short of the switches, would leave
+* 2.7 mV on the output common mode.
+xmn_delay hold  IN    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_delay hold  IN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc_delay VSS   hold  VSS   VSS   sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * keeper
 * Five pfets on the OTA's source bias, each a 1/190 copy of an OTA unit, so
@@ -29,7 +38,6 @@ xmp_keep4 keep3 VBP   keep4 VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.121
 xmp_keep5 keep4 VBP   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reservoir, 4 pF of gate
-* AZB's edge takes about 0.2 pF of OTA gates from here, a droop of 5 %.
 xmc1      VSS   rail  VSS   VSS   sky130_fd_pr__nfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58
 xmc2      VSS   rail  VSS   VSS   sky130_fd_pr__nfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58
 xmc3      VSS   rail  VSS   VSS   sky130_fd_pr__nfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58
@@ -40,7 +48,7 @@ xmc5      VSS   rail  VSS   VSS   sky130_fd_pr__nfet_01v8 w=10   l=10   ad=2.9  
 * Outputs, from the rail
 * ------------------------------------------------------------------------------
 * Both edges swing to the rail, so the equalising switches and their dummies
-* still trade equal charge. The pfets' wells sit on the rail. The two devices
+* trade equal charge. The pfets' wells sit on the rail. The two devices
 * that are off in the gain phase are long, because their leakage at 105 C
 * would otherwise pull the rail down through the keeper.
 xmn_out   OUT   inb   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -50,6 +58,7 @@ xmp_outb  OUTB  IN    rail  rail  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 
 * wire loads
 cw_inb    inb   VSS   2f
+cw_hold   hold  VSS   2f
 cw_rail   rail  VSS   5f
 cw_out    OUT   VSS   3f
 cw_outb   OUTB  VSS   3f
