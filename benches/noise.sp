@@ -30,7 +30,7 @@ cw_col col 0 2p
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
 xcolsrc col vbcol vbcolc 0 levra_colsrc
 xcds    col testp testn 0 0 vocm inp inn outp outn vdd 0 levra_cds
-xdrv    0 az_ota azb_ota vbp vdd 0 levra_azdrv
+xdrv    0 az_ota azb_ota vdd 0 levra_azdrv
 xota    inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 
 * The detector's xhigh_po model can settle on a false operating point with its

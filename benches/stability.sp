@@ -18,7 +18,7 @@ cibias  ibias 0 0.5p
 * split from the rest of the channel by the probes below.
 xbias   ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc levra_bias
 xcds    col testp testn test_en az vocm inp inn outp outn vdd 0 levra_cds
-xdrv    az az_ota azb_ota vbp vdd 0 levra_azdrv
+xdrv    az az_ota azb_ota vdd 0 levra_azdrv
 xota    inp inn ota_outp ota_outn vocm vcms vcmg az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 
 * The detector's xhigh_po model can settle on a false operating point with its

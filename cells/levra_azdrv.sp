@@ -1,7 +1,7 @@
 * ==============================================================================
 * levra_azdrv.sp  OTA auto-zero driver on a held rail
 * ==============================================================================
-.subckt levra_azdrv IN OUT OUTB VBP VDD VSS
+.subckt levra_azdrv IN OUT OUTB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Complement, from VDD
@@ -27,15 +27,35 @@ xmp_delay hold  IN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.121
 xmc_delay VSS   hold  VSS   VSS   sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * keeper
-* Five pfets on the OTA's source bias, each a 1/190 copy of an OTA unit, so
-* about 25 MOhm in triode at every corner, because VBP keeps their Vsg. They
-* hold the rail at VDD for the operating point and return the gain phase's
-* leakage. With the reservoir they are a 100 us low-pass.
-xmp_keep1 rail  VBP   keep1 VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_keep2 keep1 VBP   keep2 VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_keep3 keep2 VBP   keep3 VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_keep4 keep3 VBP   keep4 VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_keep5 keep4 VBP   VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A chain of long pfets in place of poly, at about half the area. It holds the
+* rail at VDD for the operating point and returns the gain phase's leakage.
+* The gates sit on VSS and the wells on the rail, so that no supply ripple
+* reaches the chain's channel, and the chain's own gate capacitance adds to the
+* reservoir. With the reservoir it is a low-pass of about 50 us.
+xmp_keep1  rail   VSS  keep1  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep2  keep1  VSS  keep2  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep3  keep2  VSS  keep3  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep4  keep3  VSS  keep4  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep5  keep4  VSS  keep5  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep6  keep5  VSS  keep6  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep7  keep6  VSS  keep7  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep8  keep7  VSS  keep8  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep9  keep8  VSS  keep9  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep10 keep9  VSS  keep10 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep11 keep10 VSS  keep11 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep12 keep11 VSS  keep12 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep13 keep12 VSS  keep13 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep14 keep13 VSS  keep14 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep15 keep14 VSS  keep15 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep16 keep15 VSS  keep16 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep17 keep16 VSS  keep17 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep18 keep17 VSS  keep18 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep19 keep18 VSS  keep19 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep20 keep19 VSS  keep20 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep21 keep20 VSS  keep21 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep22 keep21 VSS  keep22 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep23 keep22 VSS  keep23 rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_keep24 keep23 VSS  VDD    rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reservoir, 4 pF of gate
 xmc1      VSS   rail  VSS   VSS   sky130_fd_pr__nfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58

@@ -9,7 +9,7 @@ xcolsrc COL vbcol vbcolc VSS                         levra_colsrc
 
 * CDS network and amplifier
 xcds    COL TESTP TESTN TEST_EN AZ VOCM inp inn OUTP OUTN VDD VSS levra_cds
-xdrv    AZ az_ota azb_ota vbp VDD VSS                levra_azdrv
+xdrv    AZ az_ota azb_ota VDD VSS                    levra_azdrv
 xota    inp inn OUTP OUTN VOCM vcms vcms az_ota azb_ota vbp vbpc vbn vbnc VDD VSS levra_ota
 
 * bias wiring to the amplifier
