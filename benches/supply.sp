@@ -3,7 +3,7 @@
 * ==============================================================================
 .include benches/fixture.sp
 
-.param test_en={vdd} ibias=1u
+.param vdd=1.8 vrst=3.3 test_en={vdd} ibias=1u
 .param tstep={trow+3.5u} dtest=0
 .param ripple=50m frequency=100k ripple_vdd=0 ripple_pix=0 phase=0 full_scale=0
 .csparam tread={trow+9.8u}
