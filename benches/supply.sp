@@ -4,7 +4,6 @@
 .include benches/fixture.sp
 
 .param vdd=1.8 vrst=3.3 test_en={vdd} ibias=1u
-.param tstep={trow+3.5u} dtest=0
 .param ripple=50m frequency=100k ripple_vdd=0 ripple_pix=0 phase=0 full_scale=0
 .csparam tread={trow+9.8u}
 .csparam tend={trow+9.9u}
@@ -20,9 +19,9 @@ iibias  vdd_dc  ibias   {ibias}
 ribias  ibias 0 50meg
 cibias  ibias 0 0.5p
 
-* tester pins at VOCM, or a full-scale step before TX
-vtestp  testp_src 0 pwl(0 {vocm} {tstep} {vocm} {tstep+tedge} {vocm-dtest})
-vtestn  testn_src 0 pwl(0 {vocm} {tstep} {vocm} {tstep+tedge} {vocm+dtest})
+* tester pins idle at VOCM
+vtestp  testp_src 0 {vocm}
+vtestn  testn_src 0 {vocm}
 rtestp  testp_src testp 1k
 rtestn  testn_src testn 1k
 

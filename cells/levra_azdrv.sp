@@ -26,12 +26,12 @@ xmn_delay hold  IN    VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmp_delay hold  IN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc_delay VSS   hold  VSS   VSS   sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* keeper
-* A chain of long pfets in place of poly, at about half the area. It holds the
+* keeper, about 20 MOhm
+* A chain of long pfets in place of poly, in a third of the area. It holds the
 * rail at VDD for the operating point and returns the gain phase's leakage.
 * The gates sit on VSS and the wells on the rail, so that no supply ripple
 * reaches the chain's channel, and the chain's own gate capacitance adds to the
-* reservoir. With the reservoir it is a low-pass of about 50 us.
+* reservoir. With the reservoir it is a low-pass of about 100 us.
 xmp_keep1  rail   VSS  keep1  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_keep2  keep1  VSS  keep2  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_keep3  keep2  VSS  keep3  rail  sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
