@@ -6,7 +6,7 @@
 .param vdd=1.8 vrst=3.3 test_en={vdd} ibias=1u
 .param ripple=50m frequency=100k ripple_vdd=0 ripple_pix=0 phase=0 full_scale=0
 .csparam tread={trow+9.8u}
-.csparam tend={trow+9.9u}
+.csparam tend={trow+10u}
 .csparam amplitude={ripple}
 .csparam frequency={frequency}
 
