@@ -43,15 +43,16 @@ vdc_ref offset_ref outn {full_scale/2}
 * output by nothing, so a differential transfer under 1e-8 is printed as that
 * floor (160 dB) and never as an infinite rejection.
 *
-* The transients follow, one row each with the clocks running. The row time is
-* the ripple's period, so the output at the read depends on the ripple's phase.
-* Each part is half the difference of two runs whose ripples are of opposite
-* sign (0 and 180 degrees for the in-phase part, 90 and 270 for the quadrature
-* part). Both runs share every breakpoint and take alike steps, where a run
-* without ripple would step differently at the clock edges and leave tens of
-* microvolts in the difference. Each figure is the magnitude at the worst phase,
-* per volt of ripple amplitude, and includes the ripple sampled when AZ opens.
-* A differential part under 0.1 uV is below what the runs resolve, so it is
+* The transients follow, for VDD and then VDD_PIX at zero output, one row each
+* with the clocks running. The row time is the ripple's period, so the output
+* at the read depends on the ripple's phase. Each part is half the difference of
+* two runs whose ripples are of opposite sign (0 and 180 degrees for the
+* in-phase part, 90 and 270 for the quadrature part). Both runs share every
+* breakpoint and take alike steps, where a run without ripple would step
+* differently at the clock edges and leave tens of microvolts in the
+* difference. Each figure is the magnitude at the worst phase, per volt of
+* ripple amplitude, and includes the ripple sampled when AZ opens. A
+* differential part under 0.1 uV is below what the runs resolve, so it is
 * printed as that floor (114 dB for 50 mV).
 .control
 set num_threads=1
