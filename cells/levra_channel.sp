@@ -11,7 +11,7 @@ xcolsrc COL vbcol vbcolc vclamp AZ VDD VSS           levra_colsrc
 * Cs_ref samples VREF, not VOCM. Its signal charge on a shared VOCM closed a
 * loop through the common-mode feedback that oscillated.
 xcds    COL TESTP TESTN TEST_EN AZ VREF inp inn OUTP OUTN VDD VSS levra_cds
-xdrv    AZ az_ota azb_ota VDD VSS                    levra_driver
+xdrv    AZ az_ota azb_ota VDD VSS                    levra_azdrv
 xota    inp inn OUTP OUTN vocm_filtered vcms vcms az_ota azb_ota vbp vbpc vbn vbnc VDD VSS levra_ota
 
 * common-mode reference
