@@ -303,3 +303,59 @@ The spare was first read from the column source's supply current, which also
 carried the clamp enable inverter's leakage (about 6 nA at ff_hot_low), so it
 read 132 mV instead of 141 mV. The pixel bench now reads the clamp device's own
 current.
+
+30. A held rail pulled back to VDD by its keeper
+------------------------------------------------
+
+The first auto-zero driver held its rail through the gain phase with a 2.4 MOhm
+keeper of pfets (gates on VSS, wells on VDD), and the output common mode still
+moved 45 mV per volt of VDD at tt (run ``supply``). The keeper brought the rail
+back toward VDD within the gain phase, with a time constant of about 10 us. The
+keeper is now about 20 MOhm, which with the reservoir is a low-pass of about
+100 us.
+
+31. A keeper gated from VBP
+---------------------------
+
+A keeper gated from the OTA's VBP coupled the ripple onto the held rail, because
+VBP follows VDD, and more devices made it worse (20.97 to 21.84 mV/V at tt, run
+``supply``). The keeper's gates now sit on VSS and its wells on the rail.
+
+32. AZB's edge drawn from the reservoir
+---------------------------------------
+
+With the held rail charging AZB's rising edge, the rail drooped by 50 mV, the
+dummies switched about 3 % short of the switches, and the output common mode
+moved from 0.25 to 3.17 mV at tt (run ``output_cm``). The hold switch now opens
+about 25 ns after AZ falls, so VDD charges that edge, the rail droops 8 mV and
+``output_cm`` gives 0.50 mV.
+
+33. pfet_01v8 longer than 20 um
+-------------------------------
+
+A keeper first drawn as one pfet of l = 50 or 80 um stopped ngspice with "could
+not find a valid modelname", because the kit bins pfet_01v8 up to 20 um. The
+keeper is a chain of 24 devices of l = 20 um.
+
+34. Supply transients differenced against a quiet run
+-----------------------------------------------------
+
+Subtracting a run without ripple from one with it left about 25 uV of common-mode
+difference, because the two runs step differently at the clock edges. The
+supply bench now takes half the difference of two runs with ripple of opposite
+sign.
+
+35. A DC path for the floating inputs that fought the full-scale output
+-----------------------------------------------------------------------
+
+For the supply bench's AC run at a 1 V differential output, 1e15 Ohm across
+each Cf gave the operating point only 0.35 V, because the AZ switches' leakage
+flows through it. Inductors of 1 MH in series with an offset source now set the
+full-scale point and are open at 100 kHz.
+
+36. A time step too small at a run's last point
+-----------------------------------------------
+
+A supply run at ss_hot stopped with "Timestep too small" at its final point
+after the test pins' sources were simplified, which shifted the time steps. The
+transients now end with the row, as in the other benches.
