@@ -134,9 +134,13 @@ crossings:
 	    --corner $$c --samples 0 -j $(JOBS) --out $(REVIEW)/crossings_$$c; done \
 	  | tee $(REVIEW)/crossings.txt
 
+# IBIAS at the two ends of the range that the datasheet states
+BIAS_BENCHES = cds_gain ota_ac settling stability output_cm power channel startup \
+               vocm_source overexposure supply
+
 bias:
 	mkdir -p $(REVIEW)
-	for c in tt ss_hot ff_cold; do \
-	  $(SIM_OUT) $(REVIEW)/bias_$$c cds_gain settling output_cm stability power \
-	    --corner $$c --samples 0 --at ibias=0.8e-6,1.2e-6; done \
+	for c in tt ss_cold ss_hot ff_cold ff_hot_low; do \
+	  $(SIM_OUT) $(REVIEW)/bias_$$c $(BIAS_BENCHES) \
+	    --corner $$c --samples 0 --at ibias=0.8e-6,1.05e-6; done \
 	  | tee $(REVIEW)/bias.txt

@@ -4,7 +4,7 @@
 .include benches/fixture.sp
 
 .param vdd=1.8 vrst=3.3 ibias=1u fill=0
-.param flood=5 charge_full=1.05f
+.param flood=5 charge_full=1.08f
 
 * supplies and bias current
 vsupply vdd   0 {vdd}

@@ -27,6 +27,15 @@ detector is equalised in every AZ phase. A TEST_EN pin switches the CDS inputs
 from the column and VOCM to two test pins, so that a production tester can
 check the gain of every column with a known differential step and no light.
 
+The channel is placed once under every column pair, so its shared pins are
+specified for an array (section 7). VOCM reaches the error amplifier through a
+per-column low-pass, and the reference side's Cs samples a pin of its own,
+VREF, so that the signal charge of thousands of columns never reaches the
+common-mode reference. A clamp holds the column during the reset sample, so a
+pixel flooded with light still reads full scale. The OTA's auto-zero clocks
+swing to a rail that is held through the gain phase, which keeps supply ripple
+off the detector.
+
 The channel and its pixel are shown below. The pixel and its photodiode are
 outside the channel.
 
@@ -37,13 +46,13 @@ outside the channel.
     PD -----| TX  RST  |      | COL   --+         |      |  folded cascode          |
             | FD  lvt  |-COL->|  or    +-||- Cs   |-INN->|  lvt PMOS pair           |--> OUTP
             | follower |  |   | TESTP --+   Cf    |      |                          |
-            |   SEL    |  |   | VOCM  --+   AZ    |-INP->|  res_xhigh_po detector,  |--> OUTN
+            |   SEL    |  |   | VREF  --+   AZ    |-INP->|  res_xhigh_po detector,  |--> OUTN
             +----------+  |   |  or    +-||- Cs   |      |  MIM bypass, error amp   |
-                          |   | TESTN --+         |      |  steering half the sinks |
-                   column |   +-------------------+      +--------------------------+
-                   source |             ^ TEST_EN, AZ       ^ VOCM        ^
-                      (3 uA)                                |             |
-                                        IBIAS --> bias generator ---------+
+              VDD_PIX     |   | TESTN --+         |      |  steering half the sinks |
+                          |   +-------------------+      +--------------------------+
+           column source, |             ^ TEST_EN, AZ     ^ VOCM via    ^      ^ AZ driver,
+        clamp while AZ    |                                low-pass    |        held rail
+                      (3 uA)            IBIAS --> bias generator -------+
 
 2. Pins
 -------
@@ -69,7 +78,8 @@ The channel's pins are listed below.
    * - TEST_EN
      - input
      - VSS or VDD
-     - selects the test pins instead of COL and VOCM
+     - selects the test pins instead of COL and VREF, changed only while AZ
+       is high; a 65 nA pull-down makes an open pin select the pixel
    * - AZ
      - input
      - VSS or VDD
@@ -77,7 +87,12 @@ The channel's pins are listed below.
    * - VOCM
      - input
      - 0.8 V
-     - output common-mode reference, also the reference side's sample level
+     - output common-mode reference, to the error amplifier through a
+       low-pass of about 300 kHz
+   * - VREF
+     - input
+     - 0.8 V
+     - sample level of the reference side's Cs in pixel mode
    * - IBIAS
      - input
      - 1 uA into the pin
@@ -90,6 +105,10 @@ The channel's pins are listed below.
      - supply
      - 1.62 to 1.98 V
      - supply and ground
+
+The pixel's reset and follower drains sit on the pixel array's own supply,
+VDD_PIX, at the level of VDD. The channel draws nothing from it, but the power
+figures of section 4 count the column current that it supplies.
 
 3. Operating conditions
 -----------------------
@@ -414,7 +433,8 @@ missed at 99.2 uW.
 
 The row clocks come from the sensor's timing generator. Their times within a
 row are given below. SEL and RST swing to the row rail, and AZ and TX to VDD.
-TEST_EN is held through the row.
+TEST_EN may change only while AZ is high, and is held through the rest of the
+row.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +472,7 @@ ss_cold).
 ------------
 
 With TEST_EN high the bottom plate of the signal-side Cs is taken from TESTP
-instead of COL, and that of the reference side from TESTN instead of VOCM, so
+instead of COL, and that of the reference side from TESTN instead of VREF, so
 the column plays no part. Both test pins are held at VOCM while AZ is high,
 and then step in opposite directions, so the amplifier's input common mode
 stays put and the output moves by about 1 V. The gain of the column is the

@@ -348,3 +348,162 @@ the high output and the NMOS cascode of the low output were left with 13 mV and
 at mid-swing (58.2 dB) and raised that at the ends by only 1.4 dB, so the stack
 needs lower knees rather than a new split. No locked row is missed by this: the
 CDS gain is 3.955 at worst (ff_hot_low). The item is in signoff/pending.
+
+7. Third round: the channel in an array
+---------------------------------------
+
+The built channel, its drawn OTA and the plan's sections on the modes and the
+column strip were reviewed a third time. The findings that the channel's own
+cells could answer without touching the drawn OTA are fixed, each with a bench
+that can fail. The others stay open for the part that will cover them: the dark
+level (V4), the OTA's redrawing as a column strip (V3, A1 to A5, M4, M5 and
+M8), and the gain setting and power-down (M1 to M3 and M6). Figures are from
+``signoff run signoff/levra.toml`` with the OTA extracted, at the worst corner
+unless one is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - V1
+     - Fed through a column's share of a shared reference (400 kOhm and
+       50 fF), VOCM oscillated at about 1.3 MHz, because Cs_ref's sampling
+       charge and the error amplifier's reference shared the pin, and the
+       channel gain was 3.890 at tt and 2.353 at ss_cold.
+     - Blocking
+     - Cs_ref samples a pin of its own, VREF, at the VOCM level, and VOCM
+       reaches the error amplifier through a low-pass of 1.1 MOhm of
+       xhigh_po and 0.5 pF of MIM (corner 220 to 384 kHz). The low-pass
+       alone left 28 mV of ripple, and VREF alone a negative conductance at
+       100 MHz (failures 23 to 25).
+     - ``vocm_source``: gain VOCM_GAIN, ripple VOCM_RIPPLE, lowest
+       conductance VOCM_G, each met at every corner. ``stability`` in pixel
+       mode through the same source: PM_TEXT.
+   * - V2
+     - A pixel that collects charge during the reset sample pulls the column
+       down before AZ ends, so at 20 to 100 times full scale the output read
+       68 to 2.6 mV.
+     - Serious
+     - An nfet_01v8 clamp from VDD to COL in levra_colsrc, its gate at a
+       level from a replica column in the bias generator while AZ is high
+       and at VSS otherwise. The clamp stays 141 to 214 mV below the normal
+       reset level (``pixel``, clamp_spare_mv).
+     - ``overexposure`` at 5 to 100 times full scale: OX_TEXT.
+   * - V3
+     - At a 1 V differential output the NMOS cascode keeps 3.6 mV of
+       Vds - Vdsat at ss_hot, and the CDS gain at ff_hot_low keeps 0.38 % of
+       margin.
+     - Serious
+     - Open, for the OTA's redrawing. The fix is inside levra_ota.
+     - ``cds_gain`` and ``ota_ac`` today: CDS gain 3.9550 at ff_hot_low.
+   * - V4
+     - With gmin at 1e-15 the floating diffusion's leakage at 105 C gives a
+       growing dark level and shot noise above the noise limit.
+     - Serious
+     - Open, for the work on the dark level.
+     - None yet. The benches still run with the default gmin.
+   * - V5
+     - The pixel's drains sat on the channel's VDD, so VDD ripple between
+       the two samples reached the column.
+     - Serious
+     - The pixel's reset and follower drains are on their own pin, VDD_PIX,
+       with its own source in every bench.
+     - ``supply``: VDD_PIX at the read, PIX_TEXT.
+   * - V6
+     - The detector's dummies on VCMS, gated by AZB at VDD in the gain phase,
+       coupled VDD ripple onto the output common mode (140 mV/V).
+     - Serious
+     - The OTA's AZ and AZB come from levra_azdrv, whose rail is refreshed
+       from VDD while AZ is high and held on a 4 pF MOS reservoir through
+       the gain phase.
+     - ``supply``, cm_vdd_mv_per_v: 117 before and SUPPLY_TEXT after. The row
+       supply_cm misses at ff_hot_low, where an ideal quiet rail gives
+       25.2 mV/V, so the rest enters inside the OTA and stays open for its
+       redrawing (signoff/pending).
+   * - V7
+     - TEST_EN had no pull-down, the bench photodiode was not emptied to a
+       fixed level, the IBIAS range was not stated, and a 0.38 mV lag at tt
+       was not traced.
+     - Minor
+     - A 65 nA sink on TEST_EN from the column source's gate. The bench
+       photodiode's empty level is buffered (failure 22), which was the
+       lag's source. The IBIAS range is in section 5 and the datasheet.
+     - ``channel`` with TEST_EN open: gain OPEN_GAIN at tt. ``lag``: 0.0013 mV
+       at tt, 0.0001 mV at ss_hot after a twice full-scale row.
+   * - A1
+     - The input pair's gates have different neighbours in the drawn OTA, so
+       supply steps become differential (-54.4 dB).
+     - Serious
+     - Open, for the OTA's redrawing.
+     - ``supply``, psrr_dm_vdd_db: PSRR_TEXT on the extracted OTA against
+       the plan's 80 dB (signoff/pending).
+   * - A2
+     - The trunk channel runs twin wires beside different nets.
+     - Serious
+     - Open, for the OTA's redrawing.
+     - As A1.
+   * - A3
+     - The error amplifier's pair sits in one row with unequal gate buses.
+     - Serious
+     - Open, for the OTA's redrawing.
+     - ``output_cm`` over 20 seeds today: MISMATCH_CM at worst.
+   * - A4
+     - The OTA is 175.8 by 178.9 um and cannot sit under a column.
+     - Serious
+     - Open, for the OTA's redrawing as a 20.0 um strip.
+     - None yet.
+   * - A5
+     - No fill blocking, VCMS and VCMG joined outside the block, single vias.
+     - Minor
+     - Open, for the OTA's redrawing.
+     - None yet.
+   * - M1
+     - Gain-2 benches at half the gain-4 step never reach the swing ends.
+     - Serious
+     - Open, for the gain setting.
+     - None yet.
+   * - M2
+     - PD as a rail cannot set a readout window.
+     - Serious
+     - Open, for power-down.
+     - None yet.
+   * - M3
+     - The first row after PD is not valid at ss_cold.
+     - Serious
+     - Open, for power-down.
+     - None yet.
+   * - M4
+     - A 0.75 % budget on the drawn CDS network fails before it is drawn.
+     - Serious
+     - Open, for the OTA's redrawing and the drawn CDS network.
+     - None yet.
+   * - M5
+     - 80 dB of supply rejection cannot be met at full scale or under
+       mismatch.
+     - Serious
+     - The supply bench prints the full-scale figures under names of their
+       own, and only the zero-output figure is held to the layout's budget.
+     - ``supply``, psrr_dm_vdd_fs_db: FS_TEXT, gating nothing.
+   * - M6
+     - A GAIN2 fault planted in the schematic alone escapes once the CDS
+       network is drawn.
+     - Serious
+     - Open, for the gain setting.
+     - None yet.
+   * - M7
+     - With the pixel on VDD_PIX, a power bench that reads VDD alone would
+       drop the column current.
+     - Serious
+     - The power bench adds the current that VDD_PIX supplies.
+     - ``power`` at tt: POWER_TEXT, of which COLUMN_TEXT from VDD_PIX.
+   * - M8
+     - Rails across the strip would join nets that each channel makes for
+       itself.
+     - Serious
+     - Open, for the OTA's redrawing.
+     - None yet.

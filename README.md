@@ -26,13 +26,13 @@ The channel and its pixel are shown below.
   PD -----| TX  RST  |      | COL   --+         |      |  folded cascode          |
           | FD  lvt  |-COL->|  or    +-||- Cs   |-INN->|  lvt PMOS pair           |--> OUTP
           | follower |  |   | TESTP --+   Cf    |      |                          |
-          |   SEL    |  |   | VOCM  --+   AZ    |-INP->|  res_xhigh_po detector,  |--> OUTN
+          |   SEL    |  |   | VREF  --+   AZ    |-INP->|  res_xhigh_po detector,  |--> OUTN
           +----------+  |   |  or    +-||- Cs   |      |  MIM bypass, error amp   |
-                        |   | TESTN --+         |      |  steering half the sinks |
-                 column |   +-------------------+      +--------------------------+
-                 source |             ^ TEST_EN, AZ       ^ VOCM        ^
-                    (3 uA)                                |             |
-                                      IBIAS --> bias generator ---------+
+            VDD_PIX     |   | TESTN --+         |      |  steering half the sinks |
+                        |   +-------------------+      +--------------------------+
+         column source, |             ^ TEST_EN, AZ     ^ VOCM via    ^      ^ AZ driver,
+      clamp while AZ    |                                low-pass    |        held rail
+                    (3 uA)            IBIAS --> bias generator -------+
 ```
 
 The blocks are one hand-written SPICE subcircuit each, in cells/.
@@ -40,11 +40,13 @@ The blocks are one hand-written SPICE subcircuit each, in cells/.
 | Block | File | Contents |
 |---|---|---|
 | Pixel | cells/levra_pixel.sp | transfer gate, nfet_g5v0d10v5 reset and select on the 3.3 V row rail, nfet_01v8_lvt follower |
-| Column source | cells/levra_colsrc.sp | 3 uA NMOS cascode sink |
-| Bias generator | cells/levra_bias.sp | gates of every source, sink and cascode from IBIAS (1 uA) |
+| Column source | cells/levra_colsrc.sp | 3 uA NMOS cascode sink, anti-eclipse clamp enabled while AZ is high |
+| Bias generator | cells/levra_bias.sp | gates of every source, sink and cascode from IBIAS (1 uA), clamp level from a replica column |
+| VOCM filter | cells/levra_vocm_filter.sp | xhigh_po and MIM low-pass from the VOCM pin to the error amplifier |
+| OTA auto-zero driver | cells/levra_azdrv.sp | the OTA's AZ and AZB from a rail held through the gain phase |
 | OTA | cells/levra_ota.sp, layout/levra_ota.py | folded cascode, detector legs, bypass, equalising switches, error amplifier; drawn |
 | Transmission gate | cells/levra_tgate.sp | lvt pair |
-| Switch driver | cells/levra_driver.sp | true and complement of a clock phase |
+| Switch driver | cells/levra_driver.sp | true and complement of a clock phase, for the CDS network |
 | CDS network | cells/levra_cds.sp | input multiplexers, Cs and Cf units, AZ switches, drivers |
 | Channel | cells/levra_channel.sp | top level |
 
@@ -56,12 +58,17 @@ The channel's pins are listed below.
 |---|---|---|
 | COL | inout | column line, from the pixels |
 | TESTP, TESTN | input | test step, used when TEST_EN is high |
-| TEST_EN | input | selects the test pins instead of COL and VOCM |
+| TEST_EN | input | selects the test pins instead of COL and VREF, changed only while AZ is high. A 65 nA pull-down makes an open pin select the pixel. |
 | AZ | input | auto-zero phase, high during the reset sample |
-| VOCM | input | output common-mode reference, 0.8 V |
+| VOCM | input | output common-mode reference, 0.8 V, to the error amplifier through a low-pass |
+| VREF | input | reference side's sampling level, 0.8 V, carries Cs_ref's charge |
 | IBIAS | input | bias current, 1 uA into the pin |
 | OUTP, OUTN | output | differential output, 1 pF per side |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+The pixel is outside the channel. Its reset and follower drains sit on their own
+supply, VDD_PIX, at the level of VDD, and every bench feeds it from its own
+source. The power row counts the current that VDD_PIX supplies to the column.
 
 ## 3. Results
 
