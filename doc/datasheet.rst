@@ -11,7 +11,7 @@ Levra column readout channel
 Levra is a column readout channel for a 4T-pixel image sensor on the SkyWater
 SKY130 process (sky130A PDK). It samples the pixel's reset and signal levels
 on the column line and gives their difference, amplified by 4, as a
-differential output, at a 10 us row time and a power of 99 uW at typical.
+differential output, at a 10 us row time and a power of 102 uW at typical.
 
 The column line is loaded by a 3 uA NMOS cascode current source. A
 switched-capacitor correlated double sampling (CDS) amplifier stores the reset
@@ -249,17 +249,17 @@ corners with ``--samples 0``, which gave the same worst figures.
      - extracted OTA
      - ``cds_gain``
    * - Channel gain, pixel to output, full scale
-     - 3.9553 (ff_hot_low)
-     - 3.9718
-     - 3.9773 (ss_cold)
+     - 3.9554 (ff_hot_low)
+     - 3.9715
+     - 3.9770 (ss_cold)
      - V/V
      - 3.94 to 4.06
      - extracted OTA
      - ``channel``
    * - Channel gain, pixel to output, 10 % of full scale
-     - 3.9667 (ff_cold)
-     - 3.9723
-     - 3.9766 (ss_cold)
+     - 3.965 (ff_cold)
+     - 3.969
+     - 3.975 (ss_cold)
      - V/V
      -
      - extracted OTA
@@ -291,31 +291,31 @@ corners with ``--samples 0``, which gave the same worst figures.
    * - Settling to 0.1 % of a 1 V output step
      - 1.26 (ff_cold)
      - 1.43
-     - 1.64 (ss_hot)
+     - 1.63 (ss_hot)
      - us
      - at most 2
      - extracted OTA
      - ``settling``
    * - Phase margin, differential loop
      - 83.2 (ss_cold)
-     - 85.9
-     - 87.9 (ff_cold)
+     - 85.8
+     - 87.6 (ff_cold)
      - deg
      - at least 60
      - extracted OTA
      - ``stability``
    * - Phase margin, common-mode loop
-     - 55.1 (ss_cold)
-     - 57.1
-     - 63.2 (ff_hot_low)
+     - 59.1 (ss_cold)
+     - 61.2
+     - 67.0 (ff_hot_low)
      - deg
      - at least 45
      - extracted OTA
      - ``stability``
    * - Output common mode from VOCM over a 1 V differential swing
-     - 0.33 (ss_cold)
-     - 0.38
-     - 0.87 (ff_cold)
+     - 0.28 (ss_cold)
+     - 0.52
+     - 0.56 (ff_cold)
      - mV
      - at most 30
      - extracted OTA
@@ -330,20 +330,69 @@ corners with ``--samples 0``, which gave the same worst figures.
      - ``noise``
    * - Supply power with the column source, tt only
      -
-     - 99.2
+     - 101.9
      -
      - uW
      - at most 110
      - extracted OTA
      - ``power``
    * - Start-up, output common mode within 30 mV of VOCM
-     - 1.63 (ff_cold)
-     - 1.76
-     - 2.65 (ss_cold)
+     - 1.85 (ff_hot_low)
+     - 2.10
+     - 3.05 (ss_cold)
      - us
      - at most 10
      - extracted OTA
      - ``startup``
+   * - Channel gain, VOCM and VREF each through 400 kOhm and 50 fF
+     - 3.9436 (ff_hot_low)
+     - 3.9761
+     - 3.9823 (ss_cold)
+     - V/V
+     - 3.94 to 4.06
+     - extracted OTA
+     - ``vocm_source``
+   * - VOCM excursion at the pin from the end of AZ to the read
+     - 0.10 (ss_hot)
+     - 0.19
+     - 0.31 (ff_cold)
+     - mV
+     - at most 1
+     - extracted OTA
+     - ``vocm_source``
+   * - Lowest input conductance of the VOCM pin, 10 kHz to 100 MHz
+     - 0.00076 (ff_cold)
+     - 0.0012
+     - 0.0017 (ss_hot)
+     - uS
+     - above 0
+     - extracted OTA
+     - ``vocm_source``
+   * - Output at the read, 5 to 100 times full-scale charge in the reset
+       sample
+     - 1.386 (ss_hot)
+     - 1.653
+     - 1.795 (ff_cold)
+     - V
+     - at least 1.0
+     - extracted OTA
+     - ``overexposure``
+   * - Output common mode per volt of VDD at 100 kHz, zero output
+     - 13.4 (ss_cold)
+     - 18.8
+     - 26.8 (ff_hot_low)
+     - mV/V
+     - at most 20
+     - extracted OTA
+     - ``supply``
+   * - Channel gain with TEST_EN open, tt only
+     -
+     - 3.9715
+     -
+     - V/V
+     - 3.94 to 4.06
+     - extracted OTA
+     - ``channel``
    * - CDS gain of the channel model, test input
      - 3.9562 (ff_hot_low)
      - 3.9746
@@ -353,9 +402,9 @@ corners with ``--samples 0``, which gave the same worst figures.
      - model
      - ``model``
    * - Model against the transistors on CDS gain
-     - 0.0125 (ss_hot)
-     - 0.0219
-     - 0.0310 (ff_hot_low)
+     - 0.0120 (ss_hot)
+     - 0.0211
+     - 0.0305 (ff_hot_low)
      - %
      - at most 0.5
      - model and extracted OTA
@@ -403,12 +452,12 @@ seeds. The offset row is a stretch target of the specification.
      - Limit
      - Run
    * - CDS gain, every sample
-     - 3.9715 to 3.9763
+     - 3.9707 to 3.9767
      - V/V
      - 3.94 to 4.06
      - ``cds_gain``
    * - Output common mode from VOCM, worst sample
-     - 7.2
+     - 7.4
      - mV
      - at most 30
      - ``output_cm``
@@ -418,15 +467,16 @@ seeds. The offset row is a stretch target of the specification.
      -
      - ``output_cm``
    * - Column-referred offset, sigma
-     - 0.82
+     - 0.59
      - mV
      - at most 3
      - ``offset``
 
 The same seeds at ss_cold, ss_hot and ff_cold (``make mismatch``) give CDS
 gains of 3.9632 to 3.9811, output common-mode sigmas of 3.0 to 3.2 mV and
-offset sigmas of 0.78 to 0.92 mV. The stretch target of 40 uW for power is
-missed at 99.2 uW.
+offset sigmas of 0.78 to 0.92 mV, from the channel before its array pins and
+clamp were added. The stretch target of 40 uW for power is missed at
+101.9 uW.
 
 5. Row timing
 -------------
@@ -463,9 +513,9 @@ row.
      -
 
 The output holds the row's result from the end of the settling until AZ rises
-in the next row. After power-up the common-mode loop settles within 2.65 us at
+in the next row. After power-up the common-mode loop settles within 3.05 us at
 worst, so the first row after the supply ramp already reads correctly
-(``startup``, gains of the first three rows 3.9769, 3.9773 and 3.9773 at
+(``startup``, gains of the first three rows 3.9759, 3.9770 and 3.9770 at
 ss_cold).
 
 6. Test mode
@@ -502,7 +552,188 @@ The figures are those of ``cds_gain`` in section 4. A slow ramp of the test
 pins over plus and minus 125 mV sweeps the output over plus and minus 1 V,
 which is how the output common mode of section 4 is measured (``output_cm``).
 
-7. Typical curves
+7. Use in an array
+------------------
+
+A sensor places one channel under every column pair, and every pin but COL,
+OUTP and OUTN is shared by all of them. The figures of this section come from
+``signoff run signoff/levra.toml`` with the OTA extracted, except where a run of
+its own is named.
+
+7.1 References
+~~~~~~~~~~~~~~
+
+VOCM sets the output common mode. It drives only the error amplifier's
+reference input, through a per-column low-pass of 1.1 MOhm of xhigh_po and
+0.5 pF of MIM, so the pin carries almost no charge. VREF is the sample level of
+the reference side's Cs in pixel mode. It carries that capacitor's charge,
+which is drawn while AZ is high and returned as the input common mode moves in
+the gain phase. The two pins must be separate nets in the array, because the
+signal charge on a shared common-mode reference closes a loop through the
+common-mode feedback. Both are held at 0.8 V. The loads and charges below are
+those of one column (``vocm_source``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - VOCM
+     - VREF
+   * - Load at 10 kHz, pixel mode
+     - 0.47 to 0.60 pF
+     - 0.91 to 1.19 pF with AZ high, 0.57 to 0.74 pF in the gain phase
+   * - Load at 10 kHz, test mode
+     - 0.47 to 0.60 pF
+     - 5 fF
+   * - Charge a full-scale row
+     - under 0.05 fC
+     - 80 to 113 fC drawn with AZ high and returned in the gain phase
+   * - Low-pass corner to the error amplifier
+     - 220 kHz (ss_hot) to 384 kHz (ff_cold)
+     -
+   * - Lowest input conductance, 10 kHz to 100 MHz, both modes and phases
+     - 0.00076 uS (ff_cold), positive at every corner
+     - positive at every corner
+   * - Source impedance a column may see
+     - 40 MOhm tried, gain and excursion within limits
+     - at most 400 kOhm with 50 fF
+
+The benches feed each pin through 400 kOhm with 50 fF to ground, a column's
+share of 100 Ohm and 200 pF across 4000 columns. VOCM then moves by at most
+0.31 mV between the end of AZ and the read, and the channel gain stays within
+its limit at every corner (section 4). The gain at ff_hot_low is 3.9436, 0.09 %
+inside the limit, because VREF is still recovering from the AZ edge at the
+held sample 0.4 us later, while the output at the read moves by 0.3 mV.
+
+Larger source resistors were tried in the same bench (``signoff sim`` of
+``vocm_source`` with ``--at rshare=...`` and ``rshare_ref=...``, extracted OTA,
+on the channel before its clamp and held rail were added). VOCM through 4 and
+40 MOhm a column kept the gain and the excursion within their limits at tt
+(3.978, at most 0.31 mV), and 40 MOhm kept the gain at ss_hot (3.9638) and
+ff_hot_low (3.9443). VREF through 1 MOhm kept the gain at ff_hot_low (3.9522)
+but left the read 9 mV off, and through 4 MOhm failed (3.785 at tt), so VREF
+needs a source of 100 Ohm or less across 4000 columns.
+
+7.2 Overexposure
+~~~~~~~~~~~~~~~~
+
+A pixel that collects charge during the reset sample pulls the column down
+before AZ ends, and without a clamp a flooded pixel reads black. An nfet_01v8
+from VDD to COL holds the column up while AZ is high. Its gate sits at a clamp
+level that the bias generator makes from a replica of the pixel's follower at
+the column current, a quarter of VDD below VDD, so the clamp follows the
+column's normal reset level over the corners. It is off while AZ is low, so a
+signal level is never clipped. The table gives the clamp's spare, the normal
+reset level less the column level at which the clamp carries 1 % of the column
+current (``pixel``), and the output at the read with 5 to 100 times full-scale
+charge arriving from RST falling to AZ falling (``overexposure``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp spare (mV)
+     - Column at the end of AZ, 10 to 100 times (V)
+     - Output at the read, worst (V)
+   * - tt
+     - SPARE_tt
+     - 0.561
+     - 1.653
+   * - ss_cold
+     - SPARE_ss_cold
+     - 0.401
+     - 1.453
+   * - ss_hot
+     - SPARE_ss_hot
+     - 0.400
+     - 1.386
+   * - ff_cold
+     - SPARE_ff_cold
+     - 0.706
+     - 1.795
+   * - ff_hot_low
+     - SPARE_ff_hot_low
+     - 0.479
+     - 1.443
+
+The output of a flooded pixel reads above full scale at every corner. The
+clamp's replica assumes that VDD_PIX is at the level of VDD. A pixel supply
+lower than VDD shrinks the spare by the same amount.
+
+7.3 Supplies
+~~~~~~~~~~~~
+
+The pixel's drains sit on VDD_PIX, which no part of the channel uses, so the
+column is free of VDD ripple. The OTA's auto-zero clocks swing to a rail that
+is refreshed from VDD while AZ is high and held on a 4 pF MOS reservoir through
+the gain phase, which keeps VDD ripple off the detector's dummy switches. The
+table gives the rejection of 100 kHz ripple on VDD in test mode with the test
+pins at VOCM (``supply``). The first two columns are AC runs in the gain phase
+at zero output, the next two the same at a 1 V differential output, and the
+last the output at the read of a clocked row, at the worst phase of the ripple.
+Ripple on VDD_PIX moves neither output at the read by more than the runs
+resolve (0.1 uV for 50 mV of ripple) in test mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (mV/V)
+     - Differential (dB)
+     - Common mode, full scale (mV/V)
+     - Differential, full scale (dB)
+     - Common mode at the read (mV/V)
+   * - tt
+     - 18.8
+     - 54.4
+     - 18.6
+     - 52.2
+     - 29.9
+   * - ss_cold
+     - 13.4
+     - 55.5
+     - 13.1
+     - 46.6
+     - 20.7
+   * - ss_hot
+     - 17.4
+     - 55.6
+     - 14.5
+     - 40.0
+     - 26.8
+   * - ff_cold
+     - 19.4
+     - 53.2
+     - 19.5
+     - 50.6
+     - 32.5
+   * - ff_hot_low
+     - 26.8
+     - 53.3
+     - 23.1
+     - 39.4
+     - 44.1
+
+The common-mode figure at zero output is held at 20 mV/V and is missed at
+ff_hot_low. With an ideal quiet rail for the OTA's auto-zero clocks it is still
+25.2 mV/V there, so the rest enters inside the drawn OTA, whose equalising
+pfets have their wells on VDD, and the OTA drawn as a column strip must remove
+it. The differential rejection at zero output measures the drawn OTA's
+asymmetry alone (the schematic OTA gives 148.6 dB at tt), and is under the
+design's 80 dB for the same reason.
+
+7.4 Bias current and test enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+IBIAS_TEXT
+
+TEST_EN is pulled to VSS by a sink of about 65 nA from the column source's
+gate, so an open pin selects the pixel (``channel``, gain 3.9715 at tt with
+TEST_EN open) and a tester that drives it high sees about 65 nA a column. It
+may change only while AZ is high.
+
+8. Typical curves
 -----------------
 
 The curves are drawn by ``python3 doc/plots.py``, which runs each bench with
@@ -538,7 +769,7 @@ The curves are drawn by ``python3 doc/plots.py``, which runs each bench with
    CDS transfer at tt over 256 test steps, and its end-point INL at the five
    corners, from the channel model (doc/plots.py, ``make linearity``, model).
 
-8. Layout
+9. Layout
 ---------
 
 The OTA with its detector, bypass capacitors, equalising switches and error

@@ -381,9 +381,12 @@ unless one is named.
        xhigh_po and 0.5 pF of MIM (corner 220 to 384 kHz). The low-pass
        alone left 28 mV of ripple, and VREF alone a negative conductance at
        100 MHz (failures 23 to 25).
-     - ``vocm_source``: gain VOCM_GAIN, ripple VOCM_RIPPLE, lowest
-       conductance VOCM_G, each met at every corner. ``stability`` in pixel
-       mode through the same source: PM_TEXT.
+     - ``vocm_source``: gain 3.9436 (ff_hot_low) to 3.9823, VOCM
+       excursion at most 0.31 mV (ff_cold), lowest conductance 0.00076 uS
+       (ff_cold), each met at every corner. Before the fix at tt: 3.891,
+       134 mV and -12.3 uS. ``stability`` in pixel
+       mode through the same source: the margins of both modes and phases are 83.2 deg
+       (differential) and 59.1 deg (common mode) at worst, at ss_cold.
    * - V2
      - A pixel that collects charge during the reset sample pulls the column
        down before AZ ends, so at 20 to 100 times full scale the output read
@@ -393,7 +396,9 @@ unless one is named.
        level from a replica column in the bias generator while AZ is high
        and at VSS otherwise. The clamp stays 141 to 214 mV below the normal
        reset level (``pixel``, clamp_spare_mv).
-     - ``overexposure`` at 5 to 100 times full scale: OX_TEXT.
+     - ``overexposure`` at 5 to 100 times full scale: at least 1.386 V at every corner
+       (ss_hot). With the clamp disabled in a copy at tt, 0.069 V at 10 times
+       and 0.0002 V at 100 times.
    * - V3
      - At a 1 V differential output the NMOS cascode keeps 3.6 mV of
        Vds - Vdsat at ss_hot, and the CDS gain at ff_hot_low keeps 0.38 % of
@@ -413,7 +418,8 @@ unless one is named.
      - Serious
      - The pixel's reset and follower drains are on their own pin, VDD_PIX,
        with its own source in every bench.
-     - ``supply``: VDD_PIX at the read, PIX_TEXT.
+     - ``supply``: VDD_PIX at the read, below the runs' resolution at every corner
+       (114 dB floor), in test mode.
    * - V6
      - The detector's dummies on VCMS, gated by AZB at VDD in the gain phase,
        coupled VDD ripple onto the output common mode (140 mV/V).
@@ -421,7 +427,8 @@ unless one is named.
      - The OTA's AZ and AZB come from levra_azdrv, whose rail is refreshed
        from VDD while AZ is high and held on a 4 pF MOS reservoir through
        the gain phase.
-     - ``supply``, cm_vdd_mv_per_v: 117 before and SUPPLY_TEXT after. The row
+     - ``supply``, cm_vdd_mv_per_v: 100.1 before and 18.8 after at tt, 117.4 and
+       26.8 at ff_hot_low. The row
        supply_cm misses at ff_hot_low, where an ideal quiet rail gives
        25.2 mV/V, so the rest enters inside the OTA and stays open for its
        redrawing (signoff/pending).
@@ -432,15 +439,15 @@ unless one is named.
      - Minor
      - A 65 nA sink on TEST_EN from the column source's gate. The bench
        photodiode's empty level is buffered (failure 22), which was the
-       lag's source. The IBIAS range is in section 5 and the datasheet.
-     - ``channel`` with TEST_EN open: gain OPEN_GAIN at tt. ``lag``: 0.0013 mV
+       lag's source. The IBIAS range is measured by ``make bias`` (section 5).
+     - ``channel`` with TEST_EN open: gain 3.9715 at tt. ``lag``: 0.0013 mV
        at tt, 0.0001 mV at ss_hot after a twice full-scale row.
    * - A1
      - The input pair's gates have different neighbours in the drawn OTA, so
        supply steps become differential (-54.4 dB).
      - Serious
      - Open, for the OTA's redrawing.
-     - ``supply``, psrr_dm_vdd_db: PSRR_TEXT on the extracted OTA against
+     - ``supply``, psrr_dm_vdd_db: 53.2 (ff_cold) to 55.6 dB on the extracted OTA against
        the plan's 80 dB (signoff/pending).
    * - A2
      - The trunk channel runs twin wires beside different nets.
@@ -451,7 +458,7 @@ unless one is named.
      - The error amplifier's pair sits in one row with unequal gate buses.
      - Serious
      - Open, for the OTA's redrawing.
-     - ``output_cm`` over 20 seeds today: MISMATCH_CM at worst.
+     - ``output_cm`` over 20 seeds today: 7.4 mV at worst.
    * - A4
      - The OTA is 175.8 by 178.9 um and cannot sit under a column.
      - Serious
@@ -488,7 +495,7 @@ unless one is named.
      - Serious
      - The supply bench prints the full-scale figures under names of their
        own, and only the zero-output figure is held to the layout's budget.
-     - ``supply``, psrr_dm_vdd_fs_db: FS_TEXT, gating nothing.
+     - ``supply``, psrr_dm_vdd_fs_db: 39.4 (ff_hot_low) to 52.2 dB, gating nothing.
    * - M6
      - A GAIN2 fault planted in the schematic alone escapes once the CDS
        network is drawn.
@@ -500,7 +507,7 @@ unless one is named.
        drop the column current.
      - Serious
      - The power bench adds the current that VDD_PIX supplies.
-     - ``power`` at tt: POWER_TEXT, of which COLUMN_TEXT from VDD_PIX.
+     - ``power`` at tt: 101.9 uW, of which 5.1 uW from VDD_PIX.
    * - M8
      - Rails across the strip would join nets that each channel makes for
        itself.

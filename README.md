@@ -16,6 +16,14 @@ half of the folding sinks. A TEST_EN pin switches the CDS inputs from the
 column to two test pins, so that a production tester can check every column's
 gain with a known differential step and no light.
 
+The channel sits under every column pair of a sensor and shares its pins with
+thousands of others. VOCM reaches the error amplifier through a per-column
+low-pass, and the reference side's sampling capacitors take their charge from
+a pin of their own, VREF. A clamp holds the column during the reset sample, so
+that a pixel flooded with light reads full scale and never black. The OTA's
+auto-zero clocks swing to a rail that is held through the gain phase, which
+keeps supply ripple off the common-mode detector.
+
 ## 1. Block diagram
 
 The channel and its pixel are shown below.
@@ -84,22 +92,35 @@ given. The channel's datasheet, with its curves, is [doc/datasheet.rst](doc/data
 | Row | Limit | Figure | Corner | Netlist | Run |
 |---|---|---|---|---|---|
 | CDS gain | 3.94 to 4.06 | 3.9550 to 3.9788 | ff_hot_low, ss_cold | extracted OTA | cds_gain |
-| CDS gain, mismatch | 3.94 to 4.06 | 3.9715 to 3.9763 | tt, 20 samples | extracted OTA | cds_gain |
+| CDS gain, mismatch | 3.94 to 4.06 | 3.9707 to 3.9767 | tt, 20 samples | extracted OTA | cds_gain |
 | OTA DC gain | at least 55 dB | 56.6 dB | ff_hot_low | extracted OTA | ota_ac |
-| Settling to 0.1 % | at most 2 us | 1.64 us | ss_hot | extracted OTA | settling |
+| Settling to 0.1 % | at most 2 us | 1.63 us | ss_hot | extracted OTA | settling |
 | Phase margin, differential | at least 60 deg | 83.2 deg | ss_cold | extracted OTA | stability |
-| Phase margin, common mode | at least 45 deg | 55.1 deg | ss_cold | extracted OTA | stability |
-| Output common mode | at most 30 mV | 0.87 mV | ff_cold | extracted OTA | output_cm |
-| Output common mode, mismatch | at most 30 mV | 7.2 mV (sigma 3.1 mV) | tt, 20 samples | extracted OTA | output_cm |
+| Phase margin, common mode | at least 45 deg | 59.1 deg | ss_cold | extracted OTA | stability |
+| Output common mode | at most 30 mV | 0.56 mV | ff_cold | extracted OTA | output_cm |
+| Output common mode, mismatch | at most 30 mV | 7.4 mV (sigma 3.1 mV) | tt, 20 samples | extracted OTA | output_cm |
 | Column noise at 105 C (estimate) | at most 400 uV | 237 uV | ss_cold, ss_hot | extracted OTA | noise |
-| Power | at most 110 uW | 99.2 uW | tt | extracted OTA | power |
-| Channel gain, typical | 3.94 to 4.06 | 3.9718 | tt | extracted OTA | channel |
-| Channel gain | 3.94 to 4.06 | 3.9553 to 3.9773 | ff_hot_low, ss_cold | extracted OTA | channel |
-| Start-up, common mode within 30 mV | at most 10 us | 2.65 us | ss_cold | extracted OTA | startup |
+| Power, VDD and the column's share of VDD_PIX | at most 110 uW | 101.9 uW | tt | extracted OTA | power |
+| Channel gain, typical | 3.94 to 4.06 | 3.9715 | tt | extracted OTA | channel |
+| Channel gain | 3.94 to 4.06 | 3.9554 to 3.9770 | ff_hot_low, ss_cold | extracted OTA | channel |
+| Start-up, common mode within 30 mV | at most 10 us | 3.05 us | ss_cold | extracted OTA | startup |
 | Model against transistors | at most 0.5 % | 0.031 % | ff_hot_low | model and extracted OTA | model |
 | Model CDS gain (project row) | 3.94 to 4.06 | 3.9562 to 3.9794 | ff_hot_low, ss_cold | model | model |
-| Offset sigma (stretch) | at most 3 mV | 0.82 mV | tt, 20 samples | extracted OTA | offset |
-| Power (stretch) | at most 40 uW | 99.2 uW, missed | tt | extracted OTA | power |
+| Channel gain, VOCM and VREF through 400 kOhm and 50 fF (project row) | 3.94 to 4.06 | 3.9436 to 3.9823 | ff_hot_low, ss_cold | extracted OTA | vocm_source |
+| VOCM excursion from the end of AZ to the read (project row) | at most 1 mV | 0.31 mV | ff_cold | extracted OTA | vocm_source |
+| VOCM input conductance, lowest (project row) | above 0 | 0.00076 uS | ff_cold | extracted OTA | vocm_source |
+| Output with 5 to 100 times full scale in the reset sample (project row) | at least 1.0 V | 1.386 V | ss_hot | extracted OTA | overexposure |
+| Output common mode per volt of VDD at 100 kHz (project row) | at most 20 mV/V | 26.8 mV/V, missed | ff_hot_low | extracted OTA | supply |
+| Channel gain with TEST_EN open (project row) | 3.94 to 4.06 | 3.9715 | tt | extracted OTA | channel |
+| Offset sigma (stretch) | at most 3 mV | 0.59 mV | tt, 20 samples | extracted OTA | offset |
+| Power (stretch) | at most 40 uW | 101.9 uW, missed | tt | extracted OTA | power |
+
+The supply row is met at the other four corners (13.4 to 19.4 mV/V) and is
+missed at ff_hot_low after three auto-zero drivers were tried. An ideal quiet
+rail for the OTA's auto-zero clocks still gives 25.2 mV/V there, so the rest
+enters inside the drawn OTA, and the row stays in signoff/pending until the OTA
+is redrawn. The verdict of `signoff run signoff/levra.toml` is therefore
+SIGNOFF OPEN.
 
 The OTA alone, in `signoff run signoff/ota.toml`, passes DRC in the kit's
 KLayout deck and Magic's full rules, matches its schematic in LVS, and has a DC
@@ -150,7 +171,8 @@ make test
 draws the OTA and `make extract` writes the extraction that both configurations
 simulate; `make test` makes both first. `make mismatch`, `make crossings` and
 `make bias` run the corner, mismatch and bias runs that stay outside CI, with
-their results in doc/design_review.rst. `make model-test` runs the model's
+their results in doc/design_review.rst (`make bias` sets the IBIAS range of the
+datasheet). `make model-test` runs the model's
 self-checking testbench, `make linearity` runs the model over 256 test steps at
 each corner (build/linearity/), and `make datasheet` runs the datasheet's
 benches and draws its curves into doc/, outside CI.
