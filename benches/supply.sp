@@ -34,6 +34,10 @@ vdc_sig offset_sig outp {-full_scale/2}
 ldc_ref xdut.inp offset_ref 1meg
 vdc_ref offset_ref outn {full_scale/2}
 
+* Gear integration, because the trapezoidal rule rang on the inductors and
+* stalled a transient at ss_hot with IBIAS at 0.8 uA.
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------

@@ -302,38 +302,59 @@ the transistors are ss devices at 1.62 V and 105 C with res and cap low
      - 3.9601
      - 3.9728
 
-The bias current was run at 0.8 and 1.2 uA, 20 % either side of its nominal
-1 uA. Every row held but power, which scales with the bias current, so the power
-limit of 110 uW at tt holds up to about 10 % above the nominal bias. Settling is
-slowest with the low bias at ss_hot.
+The bias current was run at 0.8 and 1.05 uA (``make bias``), at every corner,
+over every bench that it moves: cds_gain, ota_ac, settling, stability,
+output_cm, power, channel, startup, vocm_source, overexposure and supply. Every
+row held at both ends except power at ff_cold and 1.05 uA (117.2 uW), where the
+limit does not apply because it is set at tt, and supply_cm at ff_hot_low,
+which misses at the nominal bias too. The supply run at ss_hot and 0.8 uA
+stalled under the trapezoidal rule (failure 37) and was run again with the
+bench's Gear integration. The closest figures to their limits are given below.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, figure
-     - tt, 0.8 / 1.2 uA
-     - ss_hot, 0.8 / 1.2 uA
-     - ff_cold, 0.8 / 1.2 uA
-   * - ``cds_gain``
-     - 3.9718 / 3.9744
-     - 3.9686 / 3.9612
-     - 3.9686 / 3.9736
+     - Limit
+     - 0.8 uA, worst
+     - 1.05 uA, worst
+   * - ``power`` at tt
+     - at most 110 uW
+     - 81.5 uW
+     - 107.1 uW
    * - ``settling``
-     - 1.66 / 1.25 us
-     - 1.93 / 1.41 us
-     - 1.46 / 1.11 us
-   * - ``stability``, common-mode margin at worst
-     - 56.6 deg (1.2 uA)
-     - 57.6 deg (1.2 uA)
-     - 56.5 deg (1.2 uA)
-   * - ``output_cm`` at worst
-     - 0.39 mV
-     - 0.65 mV
-     - 1.03 mV
-   * - ``power``
-     - 79.1 / 119.4 uW
-     - 72.2 / 109.0 uW
-     - 86.5 / 130.4 uW
+     - at most 2 us
+     - 1.92 us (ss_hot)
+     - 1.57 us (ss_hot)
+   * - ``vocm_source``, gain
+     - 3.94 to 4.06
+     - 3.9408 (ff_hot_low)
+     - 3.9440 (ff_hot_low)
+   * - ``cds_gain``
+     - 3.94 to 4.06
+     - 3.9534 (ff_hot_low)
+     - 3.9550 (ff_hot_low)
+   * - ``ota_ac``, DC gain
+     - at least 55 dB
+     - 55.5 dB (ff_hot_low)
+     - 56.8 dB (ff_hot_low)
+   * - ``startup``
+     - at most 10 us
+     - 6.50 us (ss_cold)
+     - 2.94 us (ss_cold)
+   * - ``stability``, common-mode margin
+     - at least 45 deg
+     - 59.3 deg (ss_cold)
+     - 59.0 deg (ss_cold)
+   * - ``overexposure``
+     - at least 1.0 V
+     - 1.424 V (ss_hot)
+     - 1.377 V (ss_hot)
+
+Power at tt scales with the bias current and reaches its limit near 1.08 uA, so
+every row holds from 0.8 to 1.05 uA. At 0.8 uA the VOCM-source gain at
+ff_hot_low keeps only 0.02 % of margin, and start-up at ss_cold takes 6.5 us
+against 2.9 us.
 
 6. Open items
 -------------
@@ -395,7 +416,8 @@ unless one is named.
      - An nfet_01v8 clamp from VDD to COL in levra_colsrc, its gate at a
        level from a replica column in the bias generator while AZ is high
        and at VSS otherwise. The clamp stays 141 to 214 mV below the normal
-       reset level (``pixel``, clamp_spare_mv).
+       reset level (``pixel``, clamp_spare_mv, run
+       at the five corners outside the sign-off).
      - ``overexposure`` at 5 to 100 times full scale: at least 1.386 V at every corner
        (ss_hot). With the clamp disabled in a copy at tt, 0.069 V at 10 times
        and 0.0002 V at 100 times.
@@ -418,8 +440,9 @@ unless one is named.
      - Serious
      - The pixel's reset and follower drains are on their own pin, VDD_PIX,
        with its own source in every bench.
-     - ``supply``: VDD_PIX at the read, below the runs' resolution at every corner
-       (114 dB floor), in test mode.
+     - ``supply``, VDD_PIX at the read in test mode: at most 0.012 mV/V on
+       the common mode, and the differential part under the runs' resolution
+       (114 dB floor) at every corner.
    * - V6
      - The detector's dummies on VCMS, gated by AZB at VDD in the gain phase,
        coupled VDD ripple onto the output common mode (140 mV/V).

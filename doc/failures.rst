@@ -359,3 +359,16 @@ full-scale point and are open at 100 kHz.
 A supply run at ss_hot stopped with "Timestep too small" at its final point
 after the test pins' sources were simplified, which shifted the time steps. The
 transients now end with the row, as in the other benches.
+
+37. A supply transient stalled by trapezoidal ringing
+-----------------------------------------------------
+
+In ``make bias`` the supply bench at ss_hot with IBIAS at 0.8 uA never finished
+its transient with the ripple at 90 degrees. Shorter runs of the same deck found
+the stall at the row's first SEL edge, 0.5 us in, and the same run finished with
+the ripple at 80 degrees, with Gear integration, or with a 5 ns largest step,
+but not with a 2 ns one. The bench's 1 MH inductors, which set the amplifier
+inputs' operating point for its AC runs, stay in the transients, and the
+trapezoidal rule rings on them. The supply deck now integrates by Gear's method.
+Its AC figures did not move, its transient figures moved by up to 0.5 mV/V, and
+the stalled case gives 17.5 mV/V.
