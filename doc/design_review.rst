@@ -463,8 +463,9 @@ unless one is named.
      - A 65 nA sink on TEST_EN from the column source's gate. The bench
        photodiode's empty level is buffered (failure 22), which was the
        lag's source. The IBIAS range is measured by ``make bias`` (section 5).
-     - ``channel`` with TEST_EN open: gain 3.9715 at tt. ``lag``: 0.0013 mV
-       at tt, 0.0001 mV at ss_hot after a twice full-scale row.
+     - ``channel`` with TEST_EN open: gain 3.9715 at tt. ``lag``: 0.00004 mV
+       at tt, 0.0006 mV at ss_hot after a twice full-scale row, both
+       referred to the column.
    * - A1
      - The input pair's gates have different neighbours in the drawn OTA, so
        supply steps become differential (-54.4 dB).
