@@ -620,8 +620,8 @@ needs a source of 100 Ohm or less across 4000 columns.
 A pixel that collects charge during the reset sample pulls the column down
 before AZ ends, and without a clamp a flooded pixel reads black. An nfet_01v8
 from VDD to COL holds the column up while AZ is high. Its gate sits at a clamp
-level that the bias generator makes from a replica of the pixel's follower at
-the column current, a quarter of VDD below VDD, so the clamp follows the
+level that the bias generator makes from a replica column, a follower like the
+pixel's with its gate a quarter of VDD below VDD, so the clamp follows the
 column's normal reset level over the corners. It is off while AZ is low, so a
 signal level is never clipped. The table gives the clamp's spare, the normal
 reset level less the column level at which the clamp carries 1 % of the column
@@ -716,12 +716,13 @@ Ripple on VDD_PIX moves the output common mode at the read by at most
      - 44.2
 
 The common-mode figure at zero output is held at 20 mV/V and is missed at
-ff_hot_low. With an ideal quiet rail for the OTA's auto-zero clocks it is still
-25.2 mV/V there, so the rest enters inside the drawn OTA, whose equalising
-pfets have their wells on VDD, and the OTA drawn as a column strip must remove
-it. The differential rejection at zero output measures the drawn OTA's
-asymmetry alone (the schematic OTA gives 148.6 dB at tt), and is under the
-design's 80 dB for the same reason.
+ff_hot_low. A hand-edited copy of the supply deck with an ideal quiet rail for
+the OTA's auto-zero clocks still gave 25.2 mV/V there, so the rest enters
+inside the drawn OTA, whose equalising pfets have their wells on VDD, and the
+OTA drawn as a column strip must remove it. The differential rejection at zero
+output measures the drawn OTA's asymmetry alone (the schematic OTA gives
+148.6 dB at tt, ``supply`` with ``--schematic``), and is under the design's
+80 dB for the same reason.
 
 7.4 Bias current and test enable
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -732,8 +733,8 @@ bias too, holds with IBIAS from 0.8 to 1.05 uA at every corner (``make bias``,
 extracted OTA). Power at tt scales with the bias current and is
 107.1 uW at 1.05 uA, so the limit of 110 uW is reached near 1.08 uA. At
 0.8 uA settling at ss_hot is 1.92 us, the VOCM-source gain at ff_hot_low
-3.9408, and start-up at ss_cold 6.5 us. The design review lists every figure
-of these runs.
+3.9408, and start-up at ss_cold 6.5 us. The design review gives the figures
+closest to their limits.
 
 TEST_EN is pulled to VSS by a sink of about 65 nA from the column source's
 gate, so an open pin selects the pixel (``channel``, gain 3.9715 at tt with

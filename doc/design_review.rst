@@ -452,9 +452,9 @@ unless one is named.
        the gain phase.
      - ``supply``, cm_vdd_mv_per_v: 100.1 before and 18.8 after at tt, 117.4 and
        26.8 at ff_hot_low. The row
-       supply_cm misses at ff_hot_low, where an ideal quiet rail gives
-       25.2 mV/V, so the rest enters inside the OTA and stays open for its
-       redrawing (signoff/pending).
+       supply_cm misses at ff_hot_low, where a hand-edited copy of the deck
+       with an ideal quiet rail gave 25.2 mV/V, so the rest enters inside the
+       OTA and stays open for its redrawing (signoff/pending).
    * - V7
      - TEST_EN had no pull-down, the bench photodiode was not emptied to a
        fixed level, the IBIAS range was not stated, and a 0.38 mV lag at tt
