@@ -654,7 +654,7 @@ charge arriving from RST falling to AZ falling (``overexposure``).
    * - ff_hot_low
      - 141
      - 0.479
-     - 1.443
+     - 1.442
 
 The output of a flooded pixel reads above full scale at every corner. The
 clamp's replica assumes that VDD_PIX is at the level of VDD. A pixel supply
