@@ -227,7 +227,9 @@ named, and their logs are in build/review. The sigma of the output common mode
 is taken of the signed error over 20 fixed seeds, the larger of the sigmas of
 its highest and of its lowest value over the swing.
 
-The mismatch runs at the corners other than tt are given below.
+The mismatch runs at the corners other than tt are given below. They were run
+on the channel before its array pins, clamp and held rail were added (section
+7), and the tt row is that of today's sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -238,10 +240,10 @@ The mismatch runs at the corners other than tt are given below.
      - Output common mode, sigma
      - Offset sigma
    * - tt (sign-off run)
-     - 3.9715 to 3.9763
-     - 7.20 mV
+     - 3.9707 to 3.9767
+     - 7.44 mV
      - 3.1 mV
-     - 0.82 mV
+     - 0.59 mV
    * - ss_cold
      - 3.9767 to 3.9811
      - 6.60 mV
