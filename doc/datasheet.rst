@@ -222,10 +222,12 @@ and maximum over the corners and the typical value at tt. The OTA is simulated
 from its extracted layout (Magic's netlist with the detector legs' edge
 capacitance added), and every other block from its schematic with estimated
 wire loads. The run column names the bench of ``signoff/levra.toml`` that
-printed the figure. The worst figure of each row with a limit is that of the
-sign-off run (``signoff run signoff/levra.toml``). The other figures come
-from ``signoff sim signoff/levra.toml`` of the same benches over the five
-corners with ``--samples 0``, which gave the same worst figures.
+printed the figure. Every figure is from the sign-off run
+(``signoff run signoff/levra.toml``) and the logs of its benches, except the
+OTA's gain at the swing ends and its unity-gain frequency. Those come from an
+earlier ``signoff sim`` of ``ota_ac`` over the five corners, whose deck holds
+the OTA and bias generator alone and whose DC gain the sign-off run repeats
+exactly.
 
 .. list-table::
    :header-rows: 1
