@@ -20,10 +20,10 @@ rtestp  testp_src testp 1k
 rtestn  testn_src testn 1k
 
 .tran 2n {trow+10u}
-.meas tran out_held  find par('v(outp)-v(outn)')   at={trow+3.4u}
-.meas tran out_read  find par('v(outp)-v(outn)')   at={trow+9.8u}
-.meas tran in_held   find par('v(testp)-v(testn)') at={trow+3.4u}
-.meas tran in_read   find par('v(testp)-v(testn)') at={trow+9.8u}
+.meas tran out_held  find par('v(outp)-v(outn)')   at={trow+theld}
+.meas tran out_read  find par('v(outp)-v(outn)')   at={trow+tread}
+.meas tran in_held   find par('v(testp)-v(testn)') at={trow+theld}
+.meas tran in_read   find par('v(testp)-v(testn)') at={trow+tread}
 .meas tran gain      param='(out_read-out_held)/(in_held-in_read)'
 .meas tran swing     param='out_read-out_held'
 .end

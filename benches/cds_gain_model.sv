@@ -15,9 +15,9 @@ module cds_gain_model;
   localparam real vocm     = 0.8;
   localparam real tpre_end = trow - 100.0;
   localparam real taz      = trow + 200.0;
-  localparam real waz      = 2800.0;
-  localparam real theld    = trow + 3400.0;
-  localparam real tread    = trow + 9800.0;
+  localparam real waz      = 3100.0;
+  localparam real theld    = trow + 3450.0;
+  localparam real tread    = trow + 6000.0;
   localparam int  RAMP_STEPS = 10;
 
   real  col, testp, testn, vocm_pin;

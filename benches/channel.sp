@@ -25,10 +25,10 @@ rtestn  testn_src testn 1k
 set num_threads=1
 tran 2n 10.5u
 let vod = v(outp) - v(outn)
-meas tran col_held find v(col)       at=3.9u
-meas tran col_read find v(col)       at=10.3u
-meas tran out_held find vod at=3.9u
-meas tran out_read find vod at=10.3u
+meas tran col_held find v(col)       at=$&t_held
+meas tran col_read find v(col)       at=$&t_read
+meas tran out_held find vod at=$&t_held
+meas tran out_read find vod at=$&t_read
 meas tran supply_current avg i(vsupply) from=0.5u to=10.5u
 let gain = (out_read - out_held)/(col_held - col_read)
 let swing_mv = 1000*(col_held - col_read)
@@ -41,10 +41,10 @@ alterparam fill=0.1
 reset
 tran 2n 10.5u
 let vod = v(outp) - v(outn)
-meas tran col_held_low find v(col)       at=3.9u
-meas tran col_read_low find v(col)       at=10.3u
-meas tran out_held_low find vod at=3.9u
-meas tran out_read_low find vod at=10.3u
+meas tran col_held_low find v(col)       at=$&t_held
+meas tran col_read_low find v(col)       at=$&t_read
+meas tran out_held_low find vod at=$&t_held
+meas tran out_read_low find vod at=$&t_read
 let gain_low = (out_read_low - out_held_low)/(col_held_low - col_read_low)
 let swing_low_mv = 1000*(col_held_low - col_read_low)
 echo "gain_low = $&gain_low"
@@ -55,10 +55,10 @@ alterparam test_source=1e15
 reset
 tran 2n 10.5u
 let vod = v(outp) - v(outn)
-meas tran col_held_open find v(col) at=3.9u
-meas tran col_read_open find v(col) at=10.3u
-meas tran out_held_open find vod    at=3.9u
-meas tran out_read_open find vod    at=10.3u
+meas tran col_held_open find v(col) at=$&t_held
+meas tran col_read_open find v(col) at=$&t_read
+meas tran out_held_open find vod    at=$&t_held
+meas tran out_read_open find vod    at=$&t_read
 meas tran supply_open   avg i(vsupply) from=0.5u to=10.5u
 meas tran test_en_open  max v(test_en) from=0.5u to=10.5u
 let gain_test_open = (out_read_open - out_held_open)/(col_held_open - col_read_open)

@@ -24,8 +24,9 @@ rtestn  testn_src testn 1k
 set num_threads=1
 tran 2n 20.5u
 let vod = v(outp) - v(outn)
-meas tran out_bright find vod at=10.3u
-meas tran out_dark   find vod at=20.3u
+let t_read_next = t_read + 10u
+meas tran out_bright find vod at=$&t_read
+meas tran out_dark   find vod at=$&t_read_next
 * the next run opens a new plot, so the values are kept as strings
 set out_bright_value = "$&out_bright"
 set out_dark_value = "$&out_dark"
@@ -33,7 +34,8 @@ alterparam fill=0
 reset
 tran 2n 20.5u
 let vod = v(outp) - v(outn)
-meas tran out_dark_reference find vod at=20.3u
+let t_read_next = t_read + 10u
+meas tran out_dark_reference find vod at=$&t_read_next
 let lag = 1000*abs($out_dark_value - out_dark_reference)/4
 let bright = 1000*$out_bright_value/4
 echo "lag_mv = $&lag"

@@ -5,6 +5,9 @@
 * reached for their DC point.
 .include cells/levra_cds.sp
 .include benches/photodiode.sp
+* for the interval from the reset sample to the read; its clocks drive nothing
+* here
+.include benches/row_timing.sp
 
 .param vdd=1.8 vrst=3.3 ibias=1u vocm=0.8
 .param cs=1p cf=0.25p cin=0.3p fcds=23k
@@ -18,12 +21,22 @@ cibias  ibias 0 0.5p
 
 * pixel, selected and dark
 * Reset is held on for the DC point only. The diffusion's reset noise is removed
-* by the double sampling, so leaving it out is right.
-vsel  sel 0 {vrst}
-vrst  rst 0 {vrst}
-vtx   tx  0 0
+* by the double sampling, so leaving it out is right. The transient that follows
+* releases it at 0.5 us, so that the diffusion leaks as it does in a row.
+vsel  sel_dc 0 {vrst}
+vrst  rst_dc 0 pwl(0 {vrst} 0.5u {vrst} 0.505u 0)
+vtx   tx_dc  0 0
 xpd   pd 0 levra_photodiode
-xpix  pd tx rst sel col vdd_pix 0 levra_pixel
+xpix  pd tx_dc rst_dc sel_dc col vdd_pix 0 levra_pixel
+
+* replica of the diffusion's two junctions, at the diffusion's and the
+* photodiode's levels, with the sizes of the diffusion side of levra_pixel's
+* transfer and reset devices; its current is the diffusion's leakage
+bfdrep  fdrep  0 v=v(xpix.fd)
+vleak   fdrep  fdleak 0
+bpdrep  pdrep  0 v=v(pd)
+xtxrep  fdleak 0 pdrep 0 sky130_fd_pr__nfet_01v8      w=0.42 l=0.25 ad=0.122 as=0     pd=1.42 ps=0
+xrstrep vdd_pix 0 fdleak 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_col col 0 2p
 
 * channel blocks in the gain phase, pixel mode
@@ -69,26 +82,56 @@ rtemp  temp_probe 0 1meg
 * sampling) is kept in the sum, which makes the estimate high, not low. The
 * thick-oxide devices' output noise is printed because the kit can make it
 * negative at some corners, which would make the estimate read low.
+*
+* The diffusion leaks from the reset sample to the read, and the shot noise of
+* that charge is not removed by the double sampling. Its electrons are
+* I t / q, with I the replica's current at the reset level and t the row
+* timing's interval, and its noise at the column is sqrt(q I t) times the
+* column's volts per coulomb at the diffusion. That gain is the column's slope
+* while the released diffusion leaks, over the replica's current; a replica
+* that reads low makes the gain, and so the term, high, not low.
 .control
 set num_threads=1
 op
 let kelvin = v(temp_probe) + 273.15
 set kelvin_value = "$&kelvin"
+let leak_a = abs(i(vleak))
+set leak_value = "$&leak_a"
 noise v(outp,outn) vvocm dec 20 23k 1g 1
 wrdata noise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
+let select_uv = 1e6*onoise_total.m.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5
+let reset_uv = 1e6*onoise_total.m.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5
+let gain_phase_uv = 1e6*onoise_total/4
+set gain_phase_value = "$&gain_phase_uv"
+set select_value = "$&select_uv"
+set reset_value = "$&reset_uv"
+
+* the released diffusion
+tran 2n 3.5u
+meas tran col_early find v(col) at=1.5u
+meas tran col_late  find v(col) at=3.5u
+let col_rate = abs(col_late - col_early)/2u
 let kelvin = $kelvin_value
+let leak_a = $leak_value
+let gain_phase_uv = $gain_phase_value
+let select_uv = $select_value
+let reset_uv = $reset_value
 let cs = 1e-12
 let cf = 0.25e-12
 let cin = 0.3e-12
-let gain_nominal = cs/cf
-let select_uv = 1e6*onoise_total.m.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5
-let reset_uv = 1e6*onoise_total.m.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5
-let gain_phase_uv = 1e6*onoise_total/gain_nominal
+let q = 1.602177e-19
 let ktc_uv = 1e6*sqrt(2*1.380649e-23*kelvin*(cs + cf + cin))/cs
-let column_noise_uv = sqrt(2*gain_phase_uv^2 + ktc_uv^2)
+let leak_electrons = leak_a*t_leak/q
+let column_per_coulomb = col_rate/leak_a
+let leak_uv = 1e6*sqrt(q*leak_a*t_leak)*column_per_coulomb
+let column_noise_uv = sqrt(2*gain_phase_uv^2 + ktc_uv^2 + leak_uv^2)
 echo "gain_phase_uv = $&gain_phase_uv"
 echo "ktc_uv = $&ktc_uv"
+let leak_fa = 1e15*leak_a
+echo "leak_fa = $&leak_fa"
+echo "leak_electrons = $&leak_electrons"
+echo "leak_uv = $&leak_uv"
 echo "select_out_uv = $&select_uv"
 echo "reset_out_uv = $&reset_uv"
 echo "column_noise_uv = $&column_noise_uv"

@@ -20,6 +20,6 @@ rtestn  testn_src testn 1k
 
 * The figure is signed, since the row takes the sigma over the samples.
 .tran 2n {trow+10u}
-.meas tran out_read  find par('v(outp)-v(outn)') at={trow+9.8u}
+.meas tran out_read  find par('v(outp)-v(outn)') at={trow+tread}
 .meas tran offset_mv param='1000*out_read/4'
 .end

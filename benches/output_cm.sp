@@ -20,10 +20,10 @@ rtestp  testp_src testp 1k
 rtestn  testn_src testn 1k
 
 .tran 2n {trow+10u}
-.meas tran cm_high   max par('v(outp)/2+v(outn)/2-v(vocm)') from={trow+3.2u} to={trow+9.8u}
-.meas tran cm_low    min par('v(outp)/2+v(outn)/2-v(vocm)') from={trow+3.2u} to={trow+9.8u}
-.meas tran out_max   max par('v(outp)-v(outn)') from={trow+3.2u} to={trow+9.8u}
-.meas tran out_min   min par('v(outp)-v(outn)') from={trow+3.2u} to={trow+9.8u}
+.meas tran cm_high   max par('v(outp)/2+v(outn)/2-v(vocm)') from={trow+theld} to={trow+tread}
+.meas tran cm_low    min par('v(outp)/2+v(outn)/2-v(vocm)') from={trow+theld} to={trow+tread}
+.meas tran out_max   max par('v(outp)-v(outn)') from={trow+theld} to={trow+tread}
+.meas tran out_min   min par('v(outp)-v(outn)') from={trow+theld} to={trow+tread}
 .meas tran vocm_error_mv param='1000*max(abs(cm_high),abs(cm_low))'
 
 * curve for the datasheet

@@ -4,7 +4,7 @@
 .include benches/fixture.sp
 
 .param vdd=1.8 vrst=3.3 ibias=1u fill=0
-.param flood=5 charge_full=1.08f
+.param flood=5 charge_full=0.95f
 
 * supplies and bias current
 vsupply vdd   0 {vdd}
@@ -23,9 +23,9 @@ rtestn  testn_src testn 1k
 * flood counts full-scale charges, and charge_full is the photodiode model's.
 iflood  pd 0 pwl(0 0
 + {trow+1.2u}       0
-+ {trow+1.2u+tedge} {flood*charge_full/(1.8u-tedge)}
-+ {trow+3.0u-tedge} {flood*charge_full/(1.8u-tedge)}
-+ {trow+3.0u}       0)
++ {trow+1.2u+tedge} {flood*charge_full/(taz_end-1.2u-tedge)}
++ {trow+taz_end-tedge} {flood*charge_full/(taz_end-1.2u-tedge)}
++ {trow+taz_end}       0)
 
 * ------------------------------------------------------------------------------
 * Output at the read, 5 to 100 times full scale
@@ -39,10 +39,11 @@ set out_min_value = 1e3
 foreach times 5 10 20 100
   alterparam flood=$times
   reset
-  tran 2n 10.4u
+  tran 2n 7.1u
   let vod = v(outp) - v(outn)
-  meas tran col_az   find v(col) at=3.45u
-  meas tran out_read find vod    at=10.3u
+  let t_az = t_az_end - 50n
+  meas tran col_az   find v(col) at=$&t_az
+  meas tran out_read find vod    at=$&t_read
   if out_read < $out_min_value
     set out_min_value = "$&out_read"
   end

@@ -35,28 +35,37 @@ let vod = v(outp) - v(outn)
 let cm_error = (v(outp) + v(outn))/2 - v(vocm)
 
 * row 1
-meas tran col_held_1  find v(col)    at=4.4u
-meas tran col_read_1  find v(col)    at=10.8u
-meas tran out_held_1  find vod       at=4.4u
-meas tran out_read_1  find vod       at=10.8u
-meas tran az_error_1  find cm_error  at=3.95u
-meas tran rd_error_1  find cm_error  at=10.8u
+let t_held_1 = t_held
+let t_read_1 = t_read
+let t_az_1   = t_az_end - 50n
+meas tran col_held_1  find v(col)    at=$&t_held_1
+meas tran col_read_1  find v(col)    at=$&t_read_1
+meas tran out_held_1  find vod       at=$&t_held_1
+meas tran out_read_1  find vod       at=$&t_read_1
+meas tran az_error_1  find cm_error  at=$&t_az_1
+meas tran rd_error_1  find cm_error  at=$&t_read_1
 
 * row 2
-meas tran col_held_2  find v(col)    at=14.4u
-meas tran col_read_2  find v(col)    at=20.8u
-meas tran out_held_2  find vod       at=14.4u
-meas tran out_read_2  find vod       at=20.8u
-meas tran az_error_2  find cm_error  at=13.95u
-meas tran rd_error_2  find cm_error  at=20.8u
+let t_held_2 = t_held + 10u
+let t_read_2 = t_read + 10u
+let t_az_2   = t_az_end - 50n + 10u
+meas tran col_held_2  find v(col)    at=$&t_held_2
+meas tran col_read_2  find v(col)    at=$&t_read_2
+meas tran out_held_2  find vod       at=$&t_held_2
+meas tran out_read_2  find vod       at=$&t_read_2
+meas tran az_error_2  find cm_error  at=$&t_az_2
+meas tran rd_error_2  find cm_error  at=$&t_read_2
 
 * row 3
-meas tran col_held_3  find v(col)    at=24.4u
-meas tran col_read_3  find v(col)    at=30.8u
-meas tran out_held_3  find vod       at=24.4u
-meas tran out_read_3  find vod       at=30.8u
-meas tran az_error_3  find cm_error  at=23.95u
-meas tran rd_error_3  find cm_error  at=30.8u
+let t_held_3 = t_held + 20u
+let t_read_3 = t_read + 20u
+let t_az_3   = t_az_end - 50n + 20u
+meas tran col_held_3  find v(col)    at=$&t_held_3
+meas tran col_read_3  find v(col)    at=$&t_read_3
+meas tran out_held_3  find vod       at=$&t_held_3
+meas tran out_read_3  find vod       at=$&t_read_3
+meas tran az_error_3  find cm_error  at=$&t_az_3
+meas tran rd_error_3  find cm_error  at=$&t_read_3
 
 let gain_1 = (out_read_1 - out_held_1)/(col_held_1 - col_read_1)
 let gain_2 = (out_read_2 - out_held_2)/(col_held_2 - col_read_2)

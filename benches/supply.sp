@@ -5,7 +5,6 @@
 
 .param vdd=1.8 vrst=3.3 test_en={vdd} ibias=1u
 .param ripple=50m frequency=100k ripple_vdd=0 ripple_pix=0 phase=0 full_scale=0
-.csparam tread={trow+9.8u}
 .csparam tend={trow+10u}
 .csparam amplitude={ripple}
 .csparam frequency={frequency}
@@ -102,8 +101,8 @@ foreach supply vdd pix
     tran 2n $&tend
     let vod = v(outp) - v(outn)
     let vcm = (v(outp) + v(outn))/2
-    meas tran vod_{$angle} find vod at=$&tread
-    meas tran vcm_{$angle} find vcm at=$&tread
+    meas tran vod_{$angle} find vod at=$&t_read
+    meas tran vcm_{$angle} find vcm at=$&t_read
     set run_{$angle} = $curplot
   end
 

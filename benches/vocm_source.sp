@@ -58,8 +58,13 @@ rtestn  testn_src testn 1k
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
-* Two full-scale rows. The gain is taken in the first as in the channel bench,
-* and the ripple from the end of its AZ phase to its read. The charges are a
+* Two full-scale rows. The gain is taken in the first, over the same row without
+* light: the output step at the read over the column step, each less the dark
+* row's. The channel bench's baseline, the output just after AZ opens, is
+* printed as gain_held; here it still carries VREF's return through 400 kOhm
+* from the AZ switches' kick (6.1 mV at ff_hot_low, 0.15 us after AZ opens),
+* which is gone by the read. The ripple is taken from the end of the AZ phase
+* to the read. The charges are a
 * pin's current integrated over the second row's AZ phase, which returns the
 * first row's signal charge, and over the first row from the end of AZ to the
 * read.
@@ -73,32 +78,49 @@ set num_threads=1
 save v(col) v(outp) v(outn) v(vocm) v(vref) i(vadm) i(vadm_ref)
 tran 2n 20.5u
 let vod = v(outp) - v(outn)
-meas tran col_held find v(col) at=3.9u
-meas tran col_read find v(col) at=10.3u
-meas tran out_held find vod    at=3.9u
-meas tran out_read find vod    at=10.3u
-meas tran vocm_top    max v(vocm) from=3.5u to=10.3u
-meas tran vocm_bottom min v(vocm) from=3.5u to=10.3u
-meas tran vref_top    max v(vref) from=3.5u to=10.3u
-meas tran vref_bottom min v(vref) from=3.5u to=10.3u
-meas tran vocm_signal integ i(vadm)     from=3.5u  to=10.3u
-meas tran vocm_az     integ i(vadm)     from=10.7u to=13.5u
-meas tran vref_signal integ i(vadm_ref) from=3.5u  to=10.3u
-meas tran vref_az     integ i(vadm_ref) from=10.7u to=13.5u
-let gain = (out_read - out_held)/(col_held - col_read)
+meas tran col_held find v(col) at=$&t_held
+meas tran col_read find v(col) at=$&t_read
+meas tran out_held find vod    at=$&t_held
+meas tran out_read find vod    at=$&t_read
+meas tran vocm_top    max v(vocm) from=$&t_az_end to=$&t_read
+meas tran vocm_bottom min v(vocm) from=$&t_az_end to=$&t_read
+meas tran vref_top    max v(vref) from=$&t_az_end to=$&t_read
+meas tran vref_bottom min v(vref) from=$&t_az_end to=$&t_read
+meas tran vocm_signal integ i(vadm)     from=$&t_az_end to=$&t_read
+meas tran vocm_az     integ i(vadm)     from=$&t_az_next to=$&t_az_next_end
+meas tran vref_signal integ i(vadm_ref) from=$&t_az_end to=$&t_read
+meas tran vref_az     integ i(vadm_ref) from=$&t_az_next to=$&t_az_next_end
+let gain_held = (out_read - out_held)/(col_held - col_read)
 let vocm_ripple_mv = 1000*(vocm_top - vocm_bottom)
 let vref_ripple_mv = 1000*(vref_top - vref_bottom)
 let vocm_charge_az_fc = 1e15*vocm_az
 let vocm_charge_signal_fc = 1e15*vocm_signal
 let vref_charge_az_fc = 1e15*vref_az
 let vref_charge_signal_fc = 1e15*vref_signal
-echo "gain = $&gain"
+echo "gain_held = $&gain_held"
 echo "vocm_ripple_mv = $&vocm_ripple_mv"
 echo "vref_ripple_mv = $&vref_ripple_mv"
 echo "vocm_charge_az_fc = $&vocm_charge_az_fc"
 echo "vocm_charge_signal_fc = $&vocm_charge_signal_fc"
 echo "vref_charge_az_fc = $&vref_charge_az_fc"
 echo "vref_charge_signal_fc = $&vref_charge_signal_fc"
+set bright_out = "$&out_read"
+let bright_step = col_held - col_read
+set bright_step = "$&bright_step"
+
+* the same row without light
+alterparam fill=0
+alterparam fill_next=0
+reset
+save v(col) v(outp) v(outn)
+let t_dark_end = t_read + 0.1u
+tran 2n $&t_dark_end
+let vod = v(outp) - v(outn)
+meas tran col_held_dark find v(col) at=$&t_held
+meas tran col_read_dark find v(col) at=$&t_read
+meas tran out_read_dark find vod    at=$&t_read
+let gain = ($bright_out - out_read_dark)/($bright_step - (col_held_dark - col_read_dark))
+echo "gain = $&gain"
 
 * operating point of the admittance runs
 save v(vdd) v(rst) v(vocm) v(vref) v(xdut.vocm_filtered) i(vadm) i(vadm_ref)

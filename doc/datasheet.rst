@@ -322,13 +322,37 @@ exactly.
      - extracted OTA
      - ``output_cm``
    * - Column-referred noise at 105 C, estimate
-     - 235 (ff_cold)
-     - 236
-     - 237 (ss_cold, ss_hot)
+     - 368 (ff_hot_low)
+     - 375
+     - 377 (ff_cold)
      - uV rms
      - at most 400
      - extracted OTA
      - ``noise``
+   * - of which the diffusion's leakage, 36 electrons in 2.7 us at 105 C
+     - 283 (ff_hot_low)
+     - 292
+     - 295 (ff_cold)
+     - uV rms
+     -
+     - extracted OTA
+     - ``noise``
+   * - Dark output at the read, magnitude
+     - 0.15 (ff_cold)
+     - 0.35
+     - 6.33 (ff_hot_low)
+     - mV
+     - at most 10
+     - extracted OTA
+     - ``dark``
+   * - Dark output drift after the read
+     - 0.025 (ss_cold)
+     - 0.038
+     - 2.37 (ff_hot_low)
+     - mV/us
+     -
+     - extracted OTA
+     - ``dark``
    * - Supply power with the column source, tt only
      -
      - 101.9
@@ -435,7 +459,19 @@ double-sampling corner of 23 kHz and counted for both samples, plus the kT/C
 noise that each amplifier input keeps when AZ opens, referred to the column by
 the gain of 4. The reset device is on for the operating point, so its noise,
 which the double sampling removes, stays in the sum and makes the estimate
-high rather than low. The gain with each output 0.5 V from VOCM is under the
+high rather than low. The shot noise of the charge that the diffusion collects
+from the reset sample to the read is added, because the double sampling keeps
+it: the bench takes the diffusion's leakage from a replica of its two
+junctions at the reset level (2.12 pA at 105 C, at every corner within
+0.1 %), counts it over the row timing's 2.7 us (36 electrons, 6.0 rms), and
+refers sqrt(q I t) to the column by the column's slope while the released
+diffusion leaks over the same current. At ss_hot the terms are 141 uV of the
+gain phase (counted twice), 127 uV of kT/C and 289 uV of leakage, 374 uV in
+all; the leakage is the largest, and the row timing of section 5 places the
+two samples as close as settling allows because of it. The dark output is the
+same leakage seen as a level: the magnitude of the differential output at the
+read of a dark row, and its drift, the slope just after the read, which a
+later read would add. The gain with each output 0.5 V from VOCM is under the
 design's budget of 55 dB at tt, ss_hot and ff_hot_low, which the design review
 keeps as an open item. No limit is missed by it, because the CDS gain is set
 over the whole swing.
@@ -500,18 +536,29 @@ row.
    * - RST high, diffusion reset
      - 0.2
      - 1.2
+   * - TX high, photodiode emptied into the diffusion in reset (shutter)
+     - 0.3
+     - 1.0
    * - AZ high, reset level and offset sampled
      - 0.2
-     - 3.0
+     - 3.3
    * - TX high, charge transferred
      - 3.5
-     - 4.5
+     - 4.0
    * - Output settled to 0.1 %
      -
-     - 6.5
+     - 6.0
    * - Output read by the next stage
-     - 9.8
+     - 6.0
      -
+
+The diffusion leaks from the reset sample (AZ falling) to the read, so both
+are placed as close as settling allows: the reset sample 0.2 us before the
+transfer, and the read 2 us (the settling row's limit) after the transfer
+gate's fall, the last step of the row. The well of a pinned photodiode empties
+within nanoseconds, so the transfer pulse is 0.5 us. In a sensor the shutter
+pulse belongs to the row whose exposure starts; the benches give it to the
+same row, so that each row's packet is that row's exposure.
 
 The output holds the row's result from the end of the settling until AZ rises
 in the next row. After power-up the common-mode loop settles within 3.05 us at
@@ -541,9 +588,9 @@ where held and read are the differential levels at the two sample times below.
    * - Step, at 3.5 us of the row, 5 ns edge
      - TESTP down 125 mV, TESTN up 125 mV
    * - Held sample
-     - 3.4 us
+     - 3.45 us
    * - Read sample
-     - 9.8 us
+     - 6.0 us
    * - Output step
      - 0.989 to 0.995 V
    * - Gain

@@ -404,7 +404,7 @@ unless one is named.
        xhigh_po and 0.5 pF of MIM (corner 220 to 384 kHz). The low-pass
        alone left 28 mV of ripple, and VREF alone a negative conductance at
        100 MHz (failures 23 to 25).
-     - ``vocm_source``: gain 3.9436 (ff_hot_low) to 3.9823, VOCM
+     - ``vocm_source``: gain 3.9499 (ff_hot_low) to 3.9823, VOCM
        excursion at most 0.31 mV (ff_cold), lowest conductance 0.00076 uS
        (ff_cold), each met at every corner. Before the fix at tt: 3.891,
        134 mV and -12.3 uS. ``stability`` in pixel
@@ -434,8 +434,20 @@ unless one is named.
      - With gmin at 1e-15 the floating diffusion's leakage at 105 C gives a
        growing dark level and shot noise above the noise limit.
      - Serious
-     - Open, for the work on the dark level.
-     - None yet. The benches still run with the default gmin.
+     - Every configuration simulates with gmin at 1e-15. The reset sample
+       moved from 3.0 to 3.3 us and the read from 9.8 to 6.0 us, 2 us after
+       the transfer gate's fall, so the diffusion leaks for 2.7 us instead of
+       6.8 us. The diffusion is the smallest contacted diffusion of each of
+       its two devices, and the transfer gate carries no junction on the
+       photodiode. The bench photodiode became a pinned well, because the
+       linear well gave up charge in every dark row (failures 38 and 39). The
+       noise bench adds the leakage's shot noise.
+     - ``dark``: 6.33 mV at ff_hot_low and 6.00 mV at ss_hot at the read,
+       drifting 2.37 and 2.30 mV/us, 0.35 mV at tt; at most 10 mV at every
+       corner (project row dark_level). Before, with the earlier timing and
+       photodiode: 28.5 mV at ss_hot, drifting 2.30 mV/us, and 5.63 mV at
+       tt. ``noise``: 377 uV at worst (ff_cold at 105 C), of which 295 uV is
+       the leakage's 36 electrons; at most 400 uV.
    * - V5
      - The pixel's drains sat on the channel's VDD, so VDD ripple between
        the two samples reached the column.
@@ -463,10 +475,15 @@ unless one is named.
        was not traced.
      - Minor
      - A 65 nA sink on TEST_EN from the column source's gate. The bench
-       photodiode's empty level is buffered (failure 22), which was the
-       lag's source. The IBIAS range is measured by ``make bias`` (section 5).
-     - ``channel`` with TEST_EN open: gain 3.9715 at tt. ``lag``: 0.00004 mV
-       at tt, 0.0006 mV at ss_hot after a twice full-scale row, both
+       photodiode's empty level was buffered (failure 22), which was the
+       lag's source; the photodiode is now a pinned well emptied by a shutter
+       pulse of the transfer gate (failure 39). The IBIAS range is measured
+       by ``make bias`` (section 5).
+     - ``channel`` with TEST_EN open: gain 3.9684 at tt. ``lag`` with the
+       buffered level: 0.00004 mV at tt, 0.0006 mV at ss_hot after a twice
+       full-scale row; with the pinned well, 0.61 mV at tt after a
+       full-scale row (``signoff sim signoff/levra.toml lag --corner tt``),
+       the transfer gate's own channel charge carried from row to row, both
        referred to the column.
    * - A1
      - The input pair's gates have different neighbours in the drawn OTA, so

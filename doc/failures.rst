@@ -372,3 +372,63 @@ inputs' operating point for its AC runs, stay in the transients, and the
 trapezoidal rule rings on them. The supply deck now integrates by Gear's method.
 Its AC figures did not move, its transient figures moved by up to 0.5 mV/V, and
 the stalled case gives 17.5 mV/V.
+
+38. Junction leakage hidden by the default gmin
+-----------------------------------------------
+
+Every bench ran with ngspice's default gmin of 1e-12, which puts about
+1.35 pA across every junction at its reverse bias and hides the kit's own
+leakage. With gmin at 1e-15 the first dark bench (the row timing of the time,
+reset sample at 3.0 us and read at 9.8 us) read 5.63 mV at tt and 28.5 mV at
+ss_hot at the read, drifting 2.30 mV/us at ss_hot (``signoff sim
+signoff/levra.toml dark``). The diffusion's two junctions leak 2.1 pA at
+105 C; the shot noise of that charge was in no estimate, because the noise
+bench holds the reset device on. Every configuration now sets gmin to 1e-15,
+the reset sample and the read moved closer (entry 40), and the noise bench
+counts the leakage's shot noise.
+
+39. A bench photodiode that gave up charge in the dark and kept small signals
+-----------------------------------------------------------------------------
+
+The bench photodiode was a linear 2 fF well, pinned during reset to the level
+at which a replica of the transfer gate carries 100 pA. The transfer gate drew
+charge from it in every dark row (the well rose by 2 mV at tt and 5 mV at
+ss_hot), which put 4.7 to 5.7 mV at tt and 11.6 to 14 mV at ss_hot into the
+dark output, and it left most of a small signal in the well, because the
+gate's current falls away exponentially as the well returns towards the pinned
+level: a 10 % row moved the column by 5.8 mV instead of about 25 mV at tt. A
+lower replica current cut the dark charge and widened the dead zone (1.9 mV
+and 0.65 mV for a 10 % row at 30 pA and 10 pA). The transfer gate's source
+junction on the photodiode also counted the photodiode twice, 2.4 mV of the
+dark output at ss_hot.
+
+The model is now a pinned well behind a joint that closes once the well is
+empty (benches/photodiode.sp), emptied by a shutter pulse of the transfer gate
+with the diffusion in reset, and the operating point is found with the transfer
+gate closed too, as after the array's reset. Three forms were tried first on
+the way: a charge-dependent capacitance written with ddt() in a behavioural
+source, which ngspice 45 could not integrate (a time step too small even for a
+linear ddt(2f*v)); a joint opened by PD's level, which the transfer gate's own
+coupling opened at its rising edge, so the charge moved to PD's node and none
+reached the diffusion; and a well pinned in every reset below the pinning
+level, which transferred 95 mV at the output in a dark row. The transfer gate
+has no as or ps now. With the model the dark output at tt is 0.35 mV and the
+channel's gain is unchanged at full scale, but the transfer gate's own channel
+still keeps about 36 aC of a row that follows dark rows (a 10 % row moves the
+column by 15.5 mV instead of 25 mV at tt), and 0.61 mV at the column of a
+full-scale row reaches the next dark row (``lag``), against 0.38 mV with the
+linear well.
+
+40. A held baseline inside VREF's return
+----------------------------------------
+
+With the reset sample moved to 3.3 us and the held point 0.15 us after it, the
+``vocm_source`` gain read 3.9226 at ff_hot_low in the sign-off run, below its
+limit of 3.94, while the output at the read (0.9664 V) was within 0.8 mV of the
+channel bench's with ideal references. VREF, through a column's 400 kOhm, is
+kicked by 1.2 mV by the AZ switches as AZ opens and returns within about
+0.4 us, and the output 0.15 us after AZ opens still carried 6.1 mV of it. The
+bench now takes the gain's baseline from the same row without light, at the
+read, as the next stage sees it: 3.9499 at ff_hot_low and 3.9672 at tt
+(``signoff sim signoff/levra.toml vocm_source``). The held-point figure is
+printed as gain_held.

@@ -28,7 +28,7 @@ LINEARITY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_low"]
 
 # bench timing, as in the decks
 STEP_S = 4.0e-6
-OUTPUT_CM_WINDOW_S = (3.7e-6, 10.3e-6)
+OUTPUT_CM_WINDOW_S = (3.95e-6, 6.5e-6)
 
 
 class PlotError(Exception):

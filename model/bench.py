@@ -17,9 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNEL_CELLS = ["levra_pixel", "levra_colsrc", "levra_bias", "levra_tgate", "levra_driver",
                  "levra_vocm_filter", "levra_azdrv"]
 
-# step and read times of benches/cds_gain.sp (trow + 3.5 us, trow + 9.8 us)
+# step and read times of benches/cds_gain.sp (trow + 3.5 us, trow + 6.0 us)
 STEP_TIME = 4.0e-6
-READ_TIME = 10.3e-6
+READ_TIME = 6.5e-6
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Undefined parameter", re.M)

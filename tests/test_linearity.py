@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_linearity.py  Tests of the INL measure and the linearity bench
 # ==============================================================================
+import math
 import os
 import shutil
 import subprocess
@@ -272,7 +273,12 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(inputs[0], -0.25, delta=1e-9)
         self.assertAlmostEqual(inputs[-1], 0.25, delta=1e-9)
 
-        expected = reference_outputs(parameters, inputs)
+        # The read is 2.5 us less half an edge after the step, and slew x tau
+        # (1.15 V) is above every step, so each output is short of its charge
+        # balance by exp(-2.4975 us / tau) of it.
+        tau = extract.read_parameters(parameters)["tau"]
+        share = 1 - math.exp(-2.4975e-6 / tau)
+        expected = [share * output for output in reference_outputs(parameters, inputs)]
         self.assertLess(max(abs(got - want) for got, want in zip(outputs, expected)), 1e-6)
         got_inl = linearity.worst(linearity.end_point_inl(inputs, outputs)[0])
         want_inl = linearity.worst(linearity.end_point_inl(inputs, expected)[0])

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_model_sv.py  Channel model testbench and parameter-file errors
 # ==============================================================================
+import math
 import os
 import re
 import shutil
@@ -26,6 +27,18 @@ def compile_model(directory, name, *sources):
 
 def run(binary, *plusargs):
     return subprocess.run(["vvp", binary, *plusargs], cwd=ROOT, capture_output=True, text=True)
+
+
+def unsettled(step, tau=2.0e-7, slew=2.0e6, after=2.5e-6, update=1.0e-9):
+    """What the model's output still lacks of a step, the read coming after the step.
+
+    The output slews by slew x update a step until it is within
+    slew x update / (1 - decay) of its target, then closes by decay a step.
+    """
+    decay = math.exp(-update / tau)
+    near = slew * update / (1 - decay)
+    slewing = max(step - near, 0.0) / (slew * update)
+    return min(step, near) * decay ** (after / update - slewing)
 
 
 class Model(unittest.TestCase):
@@ -57,6 +70,7 @@ class Model(unittest.TestCase):
                          ["out_held", "out_read", "in_held", "in_read", "gain"])
         figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
         swing = 1 / (1 + 5.2345 / 500)
+        swing -= unsettled(swing)
         self.assertAlmostEqual(figures["out_held"], 0.0, delta=1e-9)
         self.assertAlmostEqual(figures["out_read"], swing, delta=1e-6)
         self.assertAlmostEqual(figures["in_held"], 0.0, delta=1e-12)
@@ -67,7 +81,7 @@ class Model(unittest.TestCase):
         result = run(self.bench, f"+levra_params={CASES}/model_parameters_fault.txt")
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         gain = float(re.search(r"^gain = (\S+)$", result.stdout, re.M).group(1))
-        self.assertAlmostEqual(gain, 2.725193, delta=1e-5)
+        self.assertAlmostEqual(gain, 2.725193 - unsettled(2.725193 * 0.25) / 0.25, delta=1e-5)
 
     def test_bad_parameter_files_stop_the_run(self):
         for case in ("garbled", "unknown", "missing", "twice", "no_value", "short", "bare_transfer", "falling"):
