@@ -136,7 +136,7 @@ crossings:
 
 # IBIAS at the two ends of the range that the datasheet states
 BIAS_BENCHES = cds_gain ota_ac settling stability output_cm power channel startup \
-               vocm_source overexposure supply
+               vocm_source overexposure supply dark noise
 
 bias:
 	mkdir -p $(REVIEW)

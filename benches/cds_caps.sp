@@ -20,6 +20,12 @@ cibias  ibias 0 0.5p
 xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
 xdrv   az az_ota azb_ota vdd 0 levra_driver
 xota   inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
+
+* starting guess for the operating point
+* It holds only the first gmin step, so it does not keep the detector off the
+* false operating points of the kit's xhigh_po model (Design failures, entry
+* 41). The channel fixture's hold cannot be used here, because the deck has no
+* transient, and so no pre-phase in which the hold could open.
 .nodeset v(vcms)=0.8
 
 * bias wiring

@@ -47,9 +47,11 @@ xdrv    0 az_ota azb_ota vdd 0 levra_azdrv
 xota    inp inn outp outn vocm_filtered vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 xvocm   vocm vocm_filtered 0 levra_vocm_filter
 
-* The detector's xhigh_po model can settle on a false operating point with its
-* leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
-* starting guess at VOCM on the outputs and the sensed node keeps it away.
+* starting guess for the operating point
+* It holds only the first gmin step, so it does not keep the detector off the
+* false operating points of the kit's xhigh_po model (Design failures, entry
+* 41). The channel fixture's hold cannot be used here, because the noise
+* analysis needs the gain phase's operating point with nothing tied.
 .nodeset v(outp)=0.8 v(outn)=0.8 v(vcms)=0.8
 cload_p outp 0 1p
 cload_n outn 0 1p
@@ -88,8 +90,9 @@ rtemp  temp_probe 0 1meg
 * I t / q, with I the replica's current at the reset level and t the row
 * timing's interval, and its noise at the column is sqrt(q I t) times the
 * column's volts per coulomb at the diffusion. That gain is the column's slope
-* while the released diffusion leaks, over the replica's current; a replica
-* that reads low makes the gain, and so the term, high, not low.
+* while the released diffusion leaks, from 3.5 us after the release, when the
+* column's own settling has died, over the replica's current; a replica that
+* reads low makes the gain, and so the term, high, not low.
 .control
 set num_threads=1
 op
@@ -108,10 +111,10 @@ set select_value = "$&select_uv"
 set reset_value = "$&reset_uv"
 
 * the released diffusion
-tran 2n 3.5u
-meas tran col_early find v(col) at=1.5u
-meas tran col_late  find v(col) at=3.5u
-let col_rate = abs(col_late - col_early)/2u
+tran 2n 8u
+meas tran col_early find v(col) at=4u
+meas tran col_late  find v(col) at=8u
+let col_rate = abs(col_late - col_early)/4u
 let kelvin = $kelvin_value
 let leak_a = $leak_value
 let gain_phase_uv = $gain_phase_value

@@ -18,9 +18,11 @@ xbias  ibias vdd 0 vbp vbpc vbn vbnc vbcol vbcolc vclamp levra_bias
 xdrv   az az_ota azb_ota vdd 0 levra_driver
 xota   inp inn outp outn vocm vcms vcms az_ota azb_ota vbp vbpc vbn vbnc vdd 0 levra_ota
 
-* The detector's xhigh_po model can settle on a false operating point with its
-* leg nodes at kilovolts, which leaves the amplifier dead for the whole run. A
-* starting guess at VOCM on the outputs and the sensed node keeps it away.
+* starting guess for the operating point
+* It holds only the first gmin step, so it does not keep the detector off the
+* false operating points of the kit's xhigh_po model (Design failures, entry
+* 41). The channel fixture's hold cannot be used here, because the deck has no
+* transient, and so no pre-phase in which the hold could open.
 .nodeset v(outp)=0.8 v(outn)=0.8 v(vcms)=0.8
 cload_p outp 0 1p
 cload_n outn 0 1p

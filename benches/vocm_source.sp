@@ -26,7 +26,17 @@ cw_col col 0 2p
 xdut  col testp testn test_en az vocm vref ibias outp outn vdd 0 levra_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
+
+* detector hold for the operating point, as in the channel fixture
+* The admittance runs below open it before their own operating points.
 .nodeset v(outp)=0.8 v(outn)=0.8 v(xdut.vcms)=0.8
+vhold    hold 0 pwl(0 {prephase} {trow-0.3u} {prephase} {trow-0.3u+tedge} 0)
+shold_p  outp             xdut.vcms hold 0 detector_hold
+shold_n  outn             xdut.vcms hold 0 detector_hold
+shold_mp xdut.xota.legp10 xdut.vcms hold 0 detector_hold
+shold_mn xdut.xota.legn10 xdut.vcms hold 0 detector_hold
+shold_s  xdut.vcms        vocm_src  hold 0 detector_hold
+.model detector_hold sw vt=0.5 vh=0 ron=1k roff=1e15
 
 * The amplifier inputs have no DC path with AZ open, so 1e15 Ohm across each AZ
 * switch sets the gain-phase operating point of the admittance runs.
@@ -123,6 +133,7 @@ let gain = ($bright_out - out_read_dark)/($bright_step - (col_held_dark - col_re
 echo "gain = $&gain"
 
 * operating point of the admittance runs
+alter @vhold[pwl] = [ 0 0 1 0 ]
 save v(vdd) v(rst) v(vocm) v(vref) v(xdut.vocm_filtered) i(vadm) i(vadm_ref)
 op
 let supply = v(vdd)

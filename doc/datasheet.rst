@@ -242,25 +242,25 @@ exactly.
      - Netlist
      - Run
    * - CDS gain, test input to output, 1 V output step, untrimmed
-     - 3.9550 (ff_hot_low)
-     - 3.9737
-     - 3.9788 (ss_cold)
+     - 3.9539 (ff_hot_low)
+     - 3.9724
+     - 3.9774 (ss_cold)
      - V/V
      - 3.94 to 4.06
      - extracted OTA
      - ``cds_gain``
    * - Channel gain, pixel to output, full scale
-     - 3.9554 (ff_hot_low)
-     - 3.9715
-     - 3.9770 (ss_cold)
+     - 3.9529 (ff_hot_low)
+     - 3.9684
+     - 3.9744 (ss_cold)
      - V/V
      - 3.94 to 4.06
      - extracted OTA
      - ``channel``
    * - Channel gain, pixel to output, 10 % of full scale
-     - 3.965 (ff_cold)
-     - 3.969
-     - 3.975 (ss_cold)
+     - 3.942 (ff_cold)
+     - 3.947
+     - 3.971 (ff_hot_low)
      - V/V
      -
      - extracted OTA
@@ -307,8 +307,8 @@ exactly.
      - ``stability``
    * - Phase margin, common-mode loop
      - 59.1 (ss_cold)
-     - 61.2
-     - 67.0 (ff_hot_low)
+     - 61.1
+     - 66.8 (ff_hot_low)
      - deg
      - at least 45
      - extracted OTA
@@ -316,7 +316,7 @@ exactly.
    * - Output common mode from VOCM over a 1 V differential swing
      - 0.28 (ss_cold)
      - 0.52
-     - 0.56 (ff_cold)
+     - 0.59 (ff_cold)
      - mV
      - at most 30
      - extracted OTA
@@ -396,8 +396,8 @@ exactly.
    * - Output at the read, 5 to 100 times full-scale charge in the reset
        sample
      - 1.386 (ss_hot)
-     - 1.653
-     - 1.795 (ff_cold)
+     - 1.659
+     - 1.822 (ff_cold)
      - V
      - at least 1.0
      - extracted OTA
@@ -412,7 +412,7 @@ exactly.
      - ``supply``
    * - Channel gain with TEST_EN open, tt only
      -
-     - 3.9715
+     - 3.9684
      -
      - V/V
      - 3.94 to 4.06
@@ -421,15 +421,15 @@ exactly.
    * - CDS gain of the channel model, test input
      - 3.9562 (ff_hot_low)
      - 3.9746
-     - 3.9794 (ss_cold)
+     - 3.9795 (ss_cold)
      - V/V
      - 3.94 to 4.06
      - model
      - ``model``
    * - Model against the transistors on CDS gain
-     - 0.0120 (ss_hot)
-     - 0.0211
-     - 0.0305 (ff_hot_low)
+     - 0.0482 (ff_cold)
+     - 0.0557
+     - 0.0597 (ss_hot)
      - %
      - at most 0.5
      - model and extracted OTA
@@ -489,12 +489,12 @@ seeds. The offset row is a stretch target of the specification.
      - Limit
      - Run
    * - CDS gain, every sample
-     - 3.9707 to 3.9767
+     - 3.9696 to 3.9749
      - V/V
      - 3.94 to 4.06
      - ``cds_gain``
    * - Output common mode from VOCM, worst sample
-     - 7.4
+     - 7.5
      - mV
      - at most 30
      - ``output_cm``
@@ -509,10 +509,10 @@ seeds. The offset row is a stretch target of the specification.
      - at most 3
      - ``offset``
 
-The same seeds at ss_cold, ss_hot and ff_cold (``make mismatch``) give CDS
-gains of 3.9632 to 3.9811, output common-mode sigmas of 3.0 to 3.2 mV and
-offset sigmas of 0.78 to 0.92 mV, from the channel before its array pins and
-clamp were added. The stretch target of 40 uW for power is missed at
+The same seeds at ss_cold, ss_hot and ff_cold (``make mismatch``, gmin at
+1e-15 and today's row timing) give CDS gains of 3.9604 (ss_hot) to 3.9802
+(ss_cold), no sample dead, output common-mode sigmas of 3.1 to 3.3 mV (worst
+sample 8.1 mV at ss_hot) and offset sigmas of 0.56 to 0.66 mV. The stretch target of 40 uW for power is missed at
 101.9 uW.
 
 5. Row timing
@@ -561,10 +561,11 @@ pulse belongs to the row whose exposure starts; the benches give it to the
 same row, so that each row's packet is that row's exposure.
 
 The output holds the row's result from the end of the settling until AZ rises
-in the next row. After power-up the common-mode loop settles within 3.05 us at
-worst, so the first row after the supply ramp already reads correctly
-(``startup``, gains of the first three rows 3.9759, 3.9770 and 3.9770 at
-ss_cold).
+in the next row, but a later read adds the dark output's drift of section 4,
+2.37 mV/us at 105 C (ff_hot_low). After power-up the common-mode loop settles
+within 3.05 us at worst, so the first row after the supply ramp already reads
+correctly (``startup``, gains of the first three rows 3.9670, 3.9741 and
+3.9741 at ss_cold).
 
 6. Test mode
 ------------
@@ -782,11 +783,11 @@ bias too, holds with IBIAS from 0.8 to 1.05 uA at every corner (``make bias``,
 extracted OTA). Power at tt scales with the bias current and is
 107.1 uW at 1.05 uA, so the limit of 110 uW is reached near 1.08 uA. At
 0.8 uA settling at ss_hot is 1.92 us, the VOCM-source gain at ff_hot_low
-3.9408, and start-up at ss_cold 6.5 us. The design review gives the figures
+3.9457, and start-up at ss_cold 3.99 us. The design review gives the figures
 closest to their limits.
 
 TEST_EN is pulled to VSS by a sink of about 65 nA from the column source's
-gate, so an open pin selects the pixel (``channel``, gain 3.9715 at tt with
+gate, so an open pin selects the pixel (``channel``, gain 3.9684 at tt with
 TEST_EN open) and a tester that drives it high sees about 65 nA a column. It
 may change only while AZ is high.
 

@@ -306,7 +306,9 @@ the transistors are ss devices at 1.62 V and 105 C with res and cap low
 
 The bias current was run at 0.8 and 1.05 uA (``make bias``), at every corner,
 over every bench that it moves: cds_gain, ota_ac, settling, stability,
-output_cm, power, channel, startup, vocm_source, overexposure and supply. Every
+output_cm, power, channel, startup, vocm_source, overexposure, supply, dark and
+noise, with gmin at 1e-15 and today's row timing (dark and noise in a separate
+``signoff sim`` of the same form). Every
 row held at both ends except power at ff_cold and 1.05 uA (117.2 uW), where the
 limit does not apply because it is set at tt, and supply_cm at ff_hot_low,
 which misses at the nominal bias too. The supply run at ss_hot and 0.8 uA
@@ -330,19 +332,19 @@ bench's Gear integration. The closest figures to their limits are given below.
      - 1.57 us (ss_hot)
    * - ``vocm_source``, gain
      - 3.94 to 4.06
-     - 3.9408 (ff_hot_low)
-     - 3.9440 (ff_hot_low)
+     - 3.9457 (ff_hot_low)
+     - 3.9504 (ff_hot_low)
    * - ``cds_gain``
      - 3.94 to 4.06
-     - 3.9534 (ff_hot_low)
-     - 3.9550 (ff_hot_low)
+     - 3.9519 (ff_hot_low)
+     - 3.9539 (ff_hot_low)
    * - ``ota_ac``, DC gain
      - at least 55 dB
      - 55.5 dB (ff_hot_low)
      - 56.8 dB (ff_hot_low)
    * - ``startup``
      - at most 10 us
-     - 6.50 us (ss_cold)
+     - 3.99 us (ss_cold)
      - 2.94 us (ss_cold)
    * - ``stability``, common-mode margin
      - at least 45 deg
@@ -355,8 +357,8 @@ bench's Gear integration. The closest figures to their limits are given below.
 
 Power at tt scales with the bias current and reaches its limit near 1.08 uA, so
 every row holds from 0.8 to 1.05 uA. At 0.8 uA the VOCM-source gain at
-ff_hot_low keeps only 0.02 % of margin, and start-up at ss_cold takes 6.5 us
-against 2.9 us.
+ff_hot_low keeps 0.15 % of margin, and start-up at ss_cold takes 3.99 us
+against 2.94 us.
 
 6. Open items
 -------------

@@ -384,8 +384,13 @@ ss_hot at the read, drifting 2.30 mV/us at ss_hot (``signoff sim
 signoff/levra.toml dark``). The diffusion's two junctions leak 2.1 pA at
 105 C; the shot noise of that charge was in no estimate, because the noise
 bench holds the reset device on. Every configuration now sets gmin to 1e-15,
-the reset sample and the read moved closer (entry 40), and the noise bench
-counts the leakage's shot noise.
+the reset sample and the read moved closer (section 5 of the datasheet), and the
+noise bench counts the leakage's shot noise. Its first cut took the column's
+slope 1 to 3 us after the diffusion's release, while the column still settled,
+which read the leakage term 13 % high at 1 uA of IBIAS and 34 % high at 0.8 uA,
+and the total 411 to 416 uV at 0.8 uA (``signoff sim signoff/levra.toml noise
+--at ibias=0.8e-6,1.05e-6``); the slope is now taken 3.5 to 7.5 us after it,
+which gives the same term at both currents.
 
 39. A bench photodiode that gave up charge in the dark and kept small signals
 -----------------------------------------------------------------------------
@@ -432,3 +437,57 @@ bench now takes the gain's baseline from the same row without light, at the
 read, as the next stage sees it: 3.9499 at ff_hot_low and 3.9672 at tt
 (``signoff sim signoff/levra.toml vocm_source``). The held-point figure is
 printed as gain_held.
+
+41. The false operating point of failure 18 reached again by gmin stepping
+--------------------------------------------------------------------------
+
+With gmin at 1e-15 in every configuration, output_cm at ff_cold, sample 13, gave an
+error of 1213 mV, with OUTP at 0.15 V and OUTN at -0.91 V, while cds_gain and offset
+of the same sample were right (runs ``output_cm``, ``cds_gain`` and ``offset``, 20
+samples, extracted OTA). A cds_gain run at ss_hot, sample 6, had been seen with VCMS
+at -0.85 V, both outputs at -0.76 V and 5.4 mA through the supply. That sample gave
+3.9676 in these runs. The operating points of the same three decks, each solved
+alone for seeds 1 to 100 at ss_hot, ss_cold and ff_cold, gave one more dead draw
+(output_cm at ss_hot, seed 31), with both outputs at -0.73 V and 2.2 mA flowing back
+into the supply.
+
+The state is a root of the kit's xhigh_po model, not of the circuit. The body
+resistance carries the factor 1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2) with bp2 at
+-0.1228, which falls to zero at 1169 V across a 135 um segment and is negative
+beyond. In the dead points the segment next to an output held about 5.7 kV. It drove
+current from the output into its leg, the nine segments above it returned the
+current at about 640 V each, and the current left the leg midpoint, at 2.9 to 3.5 V,
+through the p+ diffusions of the equalising switch and its dummies into the VDD
+well. The outputs sat below VSS, fed by the n+ junctions of the cascodes and the AZ
+switches.
+
+Newton did not converge from the decks' guess, so all 228 runs at ss_hot, ss_cold,
+ff_cold and tt found their operating point by dynamic gmin stepping, which starts
+from zero on every node. A ``.nodeset`` holds only during the first step, with 1 mS
+on every node, so the guess of failure 18 sets almost nothing. Most steps that had
+to be retried fell between 1e-8 and 1e-6 S, and the draw at ss_hot already sat in
+the false state with a fixed shunt of 1e-8 S on every node. Which draw lands there
+follows from details such as the extra nodes of a bench's measure lines, which is
+why one bench of three failed at ff_cold. Two other starts were tried and left dead
+draws. Steps of at most a factor of two (``gminfactor=2``) put ss_hot, seed 87, in
+the mirrored state, with the outputs at 2.40 V and the leg nodes at -5.8 kV, and a
+guess on the bias rails and the error amplifier as well left output_cm at ff_cold,
+seed 13, unchanged.
+
+The channel fixture and the VOCM source bench now hold the detector through the
+whole operating point. Bench switches tie both outputs, both leg midpoints and the
+sensed node to VOCM through 1 kOhm during every gmin step, and open 0.2 us before
+the pre-phase ends. The same operating points of 900 draws then gave none dead,
+against two before. In the mismatch runs at ss_hot, ss_cold and ff_cold every sample
+was live, the CDS gain ranged from 3.9622 to 3.9817 and the output common mode from
+0.17 to 7.98 mV, and ff_cold, sample 13, gave 3.63 mV. No node of the 228 operating
+points of these runs and those at tt lay above the row rail of 3.6 V. No CDS gain
+moved by more than 1e-5, no offset by more than 0.002 uV, and no live output common
+mode by more than 0.043 mV (tt, sample 1). The decks whose analyses need the
+gain phase's or the OTA's own operating point with nothing tied (noise, stability,
+ota_servo, ota_op and cds_caps) keep the guess alone. The same check of noise
+and ota_ac over seeds 1 to 40 at the three corners found one dead draw in them
+(noise at ff_cold, seed 20). Their rows run no samples, so the sign-off does not
+meet it; it stays in signoff/pending. These runs were made with the row timing
+of before entry 40; ``make mismatch`` with today's timing and the hold gives every
+sample live too (section 4 of the datasheet).
