@@ -9,6 +9,7 @@
 *   RST   0.2 to 1.2    diffusion reset
 *   TX    0.3 to 1.0    photodiode emptied into the reset diffusion (shutter)
 *   AZ    0.2 to 3.3    auto-zero; its fall is the reset sample
+*   held  3.45          the benches' baseline, after AZ opens and before TX
 *   TX    3.5 to 4.0    transfer; the well empties within nanoseconds
 *   read  6.0           the output has settled (settling row, 2 us from the
 *                       last step, the transfer gate's fall) and the next

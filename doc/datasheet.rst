@@ -258,7 +258,7 @@ exactly.
      - extracted OTA
      - ``channel``
    * - Channel gain, pixel to output, 10 % of full scale
-     - 3.942 (ff_cold)
+     - 3.941 (ff_cold)
      - 3.947
      - 3.971 (ff_hot_low)
      - V/V
@@ -322,17 +322,17 @@ exactly.
      - extracted OTA
      - ``output_cm``
    * - Column-referred noise at 105 C, estimate
-     - 368 (ff_hot_low)
-     - 375
-     - 377 (ff_cold)
+     - 351 (ss_cold, ss_hot)
+     - 356
+     - 361 (ff_cold)
      - uV rms
      - at most 400
      - extracted OTA
      - ``noise``
    * - of which the diffusion's leakage, 36 electrons in 2.7 us at 105 C
-     - 283 (ff_hot_low)
-     - 292
-     - 295 (ff_cold)
+     - 258 (ss_cold, ss_hot)
+     - 266
+     - 274 (ff_cold)
      - uV rms
      -
      - extracted OTA
@@ -340,7 +340,7 @@ exactly.
    * - Dark output at the read, magnitude
      - 0.15 (ff_cold)
      - 0.35
-     - 6.33 (ff_hot_low)
+     - 6.36 (ff_hot_low)
      - mV
      - at most 10
      - extracted OTA
@@ -370,15 +370,15 @@ exactly.
      - extracted OTA
      - ``startup``
    * - Channel gain, VOCM and VREF each through 400 kOhm and 50 fF
-     - 3.9436 (ff_hot_low)
-     - 3.9761
-     - 3.9823 (ss_cold)
+     - 3.9499 (ff_hot_low)
+     - 3.9672
+     - 3.9714 (ss_cold)
      - V/V
      - 3.94 to 4.06
      - extracted OTA
      - ``vocm_source``
    * - VOCM excursion at the pin from the end of AZ to the read
-     - 0.10 (ss_hot)
+     - 0.11 (ss_hot)
      - 0.19
      - 0.31 (ff_cold)
      - mV
@@ -466,7 +466,7 @@ junctions at the reset level (2.12 pA at 105 C, at every corner within
 0.1 %), counts it over the row timing's 2.7 us (36 electrons, 6.0 rms), and
 refers sqrt(q I t) to the column by the column's slope while the released
 diffusion leaks over the same current. At ss_hot the terms are 141 uV of the
-gain phase (counted twice), 127 uV of kT/C and 289 uV of leakage, 374 uV in
+gain phase (counted twice), 127 uV of kT/C and 258 uV of leakage, 351 uV in
 all; the leakage is the largest, and the row timing of section 5 places the
 two samples as close as settling allows because of it. The dark output is the
 same leakage seen as a level: the magnitude of the differential output at the

@@ -354,6 +354,14 @@ bench's Gear integration. The closest figures to their limits are given below.
      - at least 1.0 V
      - 1.424 V (ss_hot)
      - 1.377 V (ss_hot)
+   * - ``noise`` at 105 C
+     - at most 400 uV
+     - 358 uV (ff_cold)
+     - 361 uV (ff_cold)
+   * - ``dark``
+     - at most 10 mV
+     - 6.27 mV (ff_hot_low)
+     - 6.35 mV (ff_hot_low)
 
 Power at tt scales with the bias current and reaches its limit near 1.08 uA, so
 every row holds from 0.8 to 1.05 uA. At 0.8 uA the VOCM-source gain at
@@ -406,7 +414,7 @@ unless one is named.
        xhigh_po and 0.5 pF of MIM (corner 220 to 384 kHz). The low-pass
        alone left 28 mV of ripple, and VREF alone a negative conductance at
        100 MHz (failures 23 to 25).
-     - ``vocm_source``: gain 3.9499 (ff_hot_low) to 3.9823, VOCM
+     - ``vocm_source``: gain 3.9499 (ff_hot_low) to 3.9714, VOCM
        excursion at most 0.31 mV (ff_cold), lowest conductance 0.00076 uS
        (ff_cold), each met at every corner. Before the fix at tt: 3.891,
        134 mV and -12.3 uS. ``stability`` in pixel
@@ -444,11 +452,11 @@ unless one is named.
        photodiode. The bench photodiode became a pinned well, because the
        linear well gave up charge in every dark row (failures 38 and 39). The
        noise bench adds the leakage's shot noise.
-     - ``dark``: 6.33 mV at ff_hot_low and 6.00 mV at ss_hot at the read,
+     - ``dark``: 6.36 mV at ff_hot_low and 6.00 mV at ss_hot at the read,
        drifting 2.37 and 2.30 mV/us, 0.35 mV at tt; at most 10 mV at every
        corner (project row dark_level). Before, with the earlier timing and
        photodiode: 28.5 mV at ss_hot, drifting 2.30 mV/us, and 5.63 mV at
-       tt. ``noise``: 377 uV at worst (ff_cold at 105 C), of which 295 uV is
+       tt. ``noise``: 361 uV at worst (ff_cold at 105 C), of which 274 uV is
        the leakage's 36 electrons; at most 400 uV.
    * - V5
      - The pixel's drains sat on the channel's VDD, so VDD ripple between

@@ -99,18 +99,18 @@ given. The channel's datasheet, with its curves, is [doc/datasheet.rst](doc/data
 | Phase margin, common mode | at least 45 deg | 59.1 deg | ss_cold | extracted OTA | stability |
 | Output common mode | at most 30 mV | 0.59 mV | ff_cold | extracted OTA | output_cm |
 | Output common mode, mismatch | at most 30 mV | 7.5 mV (sigma 3.1 mV) | tt, 20 samples | extracted OTA | output_cm |
-| Column noise at 105 C (estimate), with the diffusion's leakage | at most 400 uV | 377 uV | ff_cold | extracted OTA | noise |
+| Column noise at 105 C (estimate), with the diffusion's leakage | at most 400 uV | 361 uV | ff_cold | extracted OTA | noise |
 | Power, VDD and the column's share of VDD_PIX | at most 110 uW | 101.9 uW | tt | extracted OTA | power |
 | Channel gain, typical | 3.94 to 4.06 | 3.9684 | tt | extracted OTA | channel |
 | Channel gain | 3.94 to 4.06 | 3.9529 to 3.9744 | ff_hot_low, ss_cold | extracted OTA | channel |
 | Start-up, common mode within 30 mV | at most 10 us | 3.05 us | ss_cold | extracted OTA | startup |
 | Model against transistors | at most 0.5 % | 0.060 % | ss_hot | model and extracted OTA | model |
 | Model CDS gain (project row) | 3.94 to 4.06 | 3.9562 to 3.9795 | ff_hot_low, ss_cold | model | model |
-| Channel gain, VOCM and VREF through 400 kOhm and 50 fF (project row) | 3.94 to 4.06 | 3.9436 to 3.9823 | ff_hot_low, ss_cold | extracted OTA | vocm_source |
+| Channel gain, VOCM and VREF through 400 kOhm and 50 fF (project row) | 3.94 to 4.06 | 3.9499 to 3.9714 | ff_hot_low, ss_cold | extracted OTA | vocm_source |
 | VOCM excursion from the end of AZ to the read (project row) | at most 1 mV | 0.31 mV | ff_cold | extracted OTA | vocm_source |
 | VOCM input conductance, lowest (project row) | above 0 | 0.00076 uS | ff_cold | extracted OTA | vocm_source |
 | Output with 5 to 100 times full scale in the reset sample (project row) | at least 1.0 V | 1.386 V | ss_hot | extracted OTA | overexposure |
-| Dark output at the read, magnitude (project row) | at most 10 mV | 6.33 mV | ff_hot_low | extracted OTA | dark |
+| Dark output at the read, magnitude (project row) | at most 10 mV | 6.36 mV | ff_hot_low | extracted OTA | dark |
 | Output common mode per volt of VDD at 100 kHz (project row) | at most 20 mV/V | 26.8 mV/V, missed | ff_hot_low | extracted OTA | supply |
 | Channel gain with TEST_EN open (project row) | 3.94 to 4.06 | 3.9684 | tt | extracted OTA | channel |
 | Offset sigma (stretch) | at most 3 mV | 0.59 mV | tt, 20 samples | extracted OTA | offset |
@@ -129,7 +129,7 @@ gain of 59.2 to 62.0 dB over the four corners of its configuration (worst at
 ff_cold, run ota_ac, extracted). The noise figure is an estimate from .noise in
 the gain phase plus the kT/C terms of the two samples and the shot noise of the
 charge that the floating diffusion leaks from the reset sample to the read
-(36 electrons at 105 C over the row timing's 2.7 us, 283 to 295 uV of the
+(36 electrons at 105 C over the row timing's 2.7 us, 258 to 274 uV of the
 total), because ngspice has no periodic noise analysis. Every configuration
 simulates with gmin at 1e-15, so that junction leakage is the kit's own. The sigma of the output common mode is taken of the
 signed error over the 20 samples. The channel model is the real-number
