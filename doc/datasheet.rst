@@ -651,9 +651,11 @@ those of one column (``vocm_source``).
 The benches feed each pin through 400 kOhm with 50 fF to ground, a column's
 share of 100 Ohm and 200 pF across 4000 columns. VOCM then moves by at most
 0.31 mV between the end of AZ and the read, and the channel gain stays within
-its limit at every corner (section 4). The gain at ff_hot_low is 3.9436, 0.09 %
-inside the limit, because VREF is still recovering from the AZ edge at the
-held sample 0.4 us later, while the output at the read moves by 0.3 mV.
+its limit at every corner (section 4). The gain is taken over the same row
+without light, because VREF returns from the AZ switches' kick of 1.2 mV within
+about 0.4 us, so the output 0.15 us after AZ opens still carries it (6.1 mV at
+ff_hot_low) while the read does not; the held-point gain, printed as gain_held,
+is 3.9226 at ff_hot_low against 3.9499 over the dark row.
 
 Larger source resistors were tried in the same bench (``signoff sim`` of
 ``vocm_source`` with ``--at rshare=...`` and ``rshare_ref=...``, extracted OTA,
@@ -686,25 +688,25 @@ charge arriving from RST falling to AZ falling (``overexposure``).
      - Column at the end of AZ, 10 to 100 times (V)
      - Output at the read, worst (V)
    * - tt
-     - 186
+     - 188
      - 0.561
-     - 1.653
+     - 1.659
    * - ss_cold
-     - 169
-     - 0.401
+     - 170
+     - 0.401 to 0.594
      - 1.453
    * - ss_hot
-     - 166
+     - 168
      - 0.400
      - 1.386
    * - ff_cold
-     - 214
+     - 216
      - 0.706
-     - 1.795
+     - 1.822
    * - ff_hot_low
-     - 141
+     - 142
      - 0.479
-     - 1.442
+     - 1.444
 
 The output of a flooded pixel reads above full scale at every corner. The
 clamp's replica assumes that VDD_PIX is at the level of VDD. A pixel supply

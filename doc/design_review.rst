@@ -427,7 +427,7 @@ unless one is named.
      - Serious
      - An nfet_01v8 clamp from VDD to COL in levra_colsrc, its gate at a
        level from a replica column in the bias generator while AZ is high
-       and at VSS otherwise. The clamp stays 141 to 214 mV below the normal
+       and at VSS otherwise. The clamp stays 142 to 216 mV below the normal
        reset level (``pixel``, clamp_spare_mv, run
        at the five corners outside the sign-off).
      - ``overexposure`` at 5 to 100 times full scale: at least 1.386 V at every corner
