@@ -27,16 +27,8 @@ xdut  col testp testn test_en az vocm vref ibias outp outn vdd 0 levra_channel
 cload_p outp 0 1p
 cload_n outn 0 1p
 
-* detector hold for the operating point, as in the channel fixture
-* The admittance runs below open it before their own operating points.
-.nodeset v(outp)=0.8 v(outn)=0.8 v(xdut.vcms)=0.8
-vhold    hold 0 pwl(0 {prephase} {trow-0.3u} {prephase} {trow-0.3u+tedge} 0)
-shold_p  outp             xdut.vcms hold 0 detector_hold
-shold_n  outn             xdut.vcms hold 0 detector_hold
-shold_mp xdut.xota.legp10 xdut.vcms hold 0 detector_hold
-shold_mn xdut.xota.legn10 xdut.vcms hold 0 detector_hold
-shold_s  xdut.vcms        vocm_src  hold 0 detector_hold
-.model detector_hold sw vt=0.5 vh=0 ron=1k roff=1e15
+* The admittance runs below open the hold before their own operating points.
+.include benches/detector_hold.sp
 
 * The amplifier inputs have no DC path with AZ open, so 1e15 Ohm across each AZ
 * switch sets the gain-phase operating point of the admittance runs.

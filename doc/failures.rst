@@ -381,15 +381,15 @@ Every bench ran with ngspice's default gmin of 1e-12, which puts about
 leakage. With gmin at 1e-15 the first dark bench (the row timing of the time,
 reset sample at 3.0 us and read at 9.8 us) read 5.63 mV at tt and 28.5 mV at
 ss_hot at the read, drifting 2.30 mV/us at ss_hot (``signoff sim
-signoff/levra.toml dark``). The diffusion's two junctions leak 2.1 pA at
-105 C; the shot noise of that charge was in no estimate, because the noise
+signoff/levra.toml dark``, extracted OTA, schematic pixel). The diffusion's two
+junctions leak 2.1 pA at 105 C; the shot noise of that charge was in no estimate, because the noise
 bench holds the reset device on. Every configuration now sets gmin to 1e-15,
 the reset sample and the read moved closer (section 5 of the datasheet), and the
 noise bench counts the leakage's shot noise. Its first cut took the column's
 slope 1 to 3 us after the diffusion's release, while the column still settled,
 which read the leakage term 13 % high at 1 uA of IBIAS and 34 % high at 0.8 uA,
 and the total 411 to 416 uV at 0.8 uA (``signoff sim signoff/levra.toml noise
---at ibias=0.8e-6,1.05e-6``); the slope is now taken 3.5 to 7.5 us after it,
+--at ibias=0.8e-6,1.05e-6``, extracted OTA); the slope is now taken 3.5 to 7.5 us after it,
 which gives the same term at both currents.
 
 39. A bench photodiode that gave up charge in the dark and kept small signals
@@ -418,11 +418,14 @@ coupling opened at its rising edge, so the charge moved to PD's node and none
 reached the diffusion; and a well pinned in every reset below the pinning
 level, which transferred 95 mV at the output in a dark row. The transfer gate
 has no as or ps now. With the model the dark output at tt is 0.35 mV and the
-channel's gain is unchanged at full scale, but the transfer gate's own channel
+channel's gain is unchanged at full scale (sign-off run, ``dark`` and
+``channel``, extracted OTA), but the transfer gate's own channel
 still keeps about 36 aC of a row that follows dark rows (a 10 % row moves the
 column by 15.5 mV instead of 25 mV at tt), and 0.61 mV at the column of a
-full-scale row reaches the next dark row (``lag``), against 0.38 mV with the
-linear well.
+full-scale row reaches the next dark row (``signoff sim signoff/levra.toml lag
+--corner tt``, extracted OTA), against 0.38 mV with the linear well. The figures
+of the linear well above are from ``signoff sim`` of ``dark`` and of a
+transfer deck of this work at tt and ss_hot, extracted OTA.
 
 40. A held baseline inside VREF's return
 ----------------------------------------
@@ -435,8 +438,8 @@ kicked by 1.2 mV by the AZ switches as AZ opens and returns within about
 0.4 us, and the output 0.15 us after AZ opens still carried 6.1 mV of it. The
 bench now takes the gain's baseline from the same row without light, at the
 read, as the next stage sees it: 3.9499 at ff_hot_low and 3.9672 at tt
-(``signoff sim signoff/levra.toml vocm_source``). The held-point figure is
-printed as gain_held.
+(``signoff sim signoff/levra.toml vocm_source``, extracted OTA). The held-point
+figure is printed as gain_held.
 
 41. The false operating point of failure 18 reached again by gmin stepping
 --------------------------------------------------------------------------
