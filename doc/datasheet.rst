@@ -100,7 +100,7 @@ The channel's pins are listed below.
    * - OUTP, OUTN
      - output
      - VOCM +- 0.5 V
-     - differential output, loaded by 1 pF per side
+     - differential output, loaded by at least 1 pF per side
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
@@ -150,7 +150,7 @@ The channel is specified over the conditions below.
      - 3.6
      - V
    * - Load on each output
-     -
+     - 1
      - 1
      -
      - pF
@@ -321,15 +321,24 @@ exactly.
      - at most 30
      - extracted OTA
      - ``output_cm``
-   * - Column-referred noise at 105 C, estimate
-     - 351 (ss_cold, ss_hot)
-     - 356
-     - 361 (ff_cold)
+   * - Column-referred noise at 105 C, estimate from .noise plus kT/C
+     - 287.0 (ss_cold, ss_hot)
+     - 288.6
+     - 289.7 (ff_cold)
      - uV rms
      - at most 400
      - extracted OTA
      - ``noise``
-   * - of which the diffusion's leakage, 36 electrons in 2.7 us at 105 C
+   * - Column-referred noise at 105 C, the estimate with the diffusion's
+       leakage added
+     - 386.0 (ss_cold, ss_hot)
+     - 392.7
+     - 398.8 (ff_cold)
+     - uV rms
+     -
+     - extracted OTA
+     - ``noise``
+   * - the diffusion's leakage term, 36 electrons in 2.7 us at 105 C
      - 258 (ss_cold, ss_hot)
      - 266
      - 274 (ff_cold)
@@ -457,21 +466,37 @@ figure is an estimate, because ngspice has no periodic noise analysis. It is
 the output noise of a .noise run in the gain phase, integrated from the
 double-sampling corner of 23 kHz and counted for both samples, plus the kT/C
 noise that each amplifier input keeps when AZ opens, referred to the column by
-the gain of 4. The reset device is on for the operating point, so its noise,
-which the double sampling removes, stays in the sum and makes the estimate
-high rather than low. The shot noise of the charge that the diffusion collects
-from the reset sample to the read is added, because the double sampling keeps
-it: the bench takes the diffusion's leakage from a replica of its two
-junctions at the reset level (2.12 pA at 105 C, at every corner within
-0.1 %), counts it over the row timing's 2.7 us (36 electrons, 6.0 rms), and
-refers sqrt(q I t) to the column by the column's slope while the released
-diffusion leaks over the same current. At ss_hot the terms are 141 uV of the
-gain phase (counted twice), 127 uV of kT/C and 258 uV of leakage, 351 uV in
-all; the leakage is the largest, and the row timing of section 5 places the
-two samples as close as settling allows because of it. The dark output is the
-same leakage seen as a level: the magnitude of the differential output at the
-read of a dark row, and its drift, the slope just after the read, which a
-later read would add. The gain with each output 0.5 V from VOCM is under the
+the gain of 4. In the .noise run the reset device is off and the diffusion
+floats, as it does from RST's fall through both samples, so the follower's gate
+is not at AC ground; a noiseless inductor holds the diffusion at the level that
+it reaches once released (1.47 V at ss_hot) for the DC point only. At ss_hot
+the gain phase gives 182 uV (counted twice) and kT/C 127 uV, 287 uV in all.
+The column source's reference diode in the bias generator carries 48 % of the
+gain phase's noise power there, the column source's three sinks 16 % and the
+pixel's follower 9 %.
+
+The shot noise of the charge that the diffusion collects from the reset sample
+to the read is not removed by the double sampling either, and the next row
+gives the estimate with it added. The bench takes the diffusion's leakage from
+a replica of its two junctions at the held level (2.12 pA at 105 C, at every
+corner within 0.1 %), counts it over the row timing's 2.7 us (36 electrons,
+6.0 rms), and refers sqrt(q I t) to the column by the column's slope while the
+released diffusion leaks over the same current: 258 uV at ss_hot, the largest
+term, and 386 uV with the estimate. That sum gates nothing. It stays under
+400 uV at every corner with the OTA extracted, by 1.2 uV at ff_cold, and
+exceeds 400 uV at ff_cold with the OTA's schematic (401.3 uV, ``signoff sim``
+of ``noise`` with ``--schematic``). With IBIAS at 1.05 uA it reaches 399.95 uV
+at ff_cold with the OTA extracted (``make bias``). The row timing of section 5 places
+the two samples as close as settling allows because of this term.
+
+The dark output is the same leakage seen as a level: the magnitude of the
+differential output at the read of a dark row, and its drift, the slope just
+after the read, which a later read would add. Both are taken with VREF
+through 1 kOhm. With a column's share of 400 kOhm on VREF (section 7.1) the
+drift at -40 C is larger, and so is the dark output at ff_cold, because VREF is
+still returning from Cs_ref's charge at the read.
+
+The gain with each output 0.5 V from VOCM is under the
 design's budget of 55 dB at tt, ss_hot and ff_hot_low, which the design review
 keeps as an open item. No limit is missed by it, because the CDS gain is set
 over the whole swing.
@@ -545,7 +570,7 @@ row.
    * - TX high, charge transferred
      - 3.5
      - 4.0
-   * - Output settled to 0.1 %
+   * - Output settled to 0.1 %, with VREF driven stiffly
      -
      - 6.0
    * - Output read by the next stage
@@ -562,7 +587,10 @@ same row, so that each row's packet is that row's exposure.
 
 The output holds the row's result from the end of the settling until AZ rises
 in the next row, but a later read adds the dark output's drift of section 4,
-2.37 mV/us at 105 C (ff_hot_low). After power-up the common-mode loop settles
+2.37 mV/us at 105 C (ff_hot_low). With VREF through a column's share of
+400 kOhm a read later than 6.0 us also adds the rest of VREF's return from
+Cs_ref's charge, which moves the output on after the read (section 7.1), and
+the drift at -40 C is larger. After power-up the common-mode loop settles
 within 3.05 us at worst, so the first row after the supply ramp already reads
 correctly (``startup``, gains of the first three rows 3.9670, 3.9741 and
 3.9741 at ss_cold).
@@ -656,6 +684,11 @@ without light, because VREF returns from the AZ switches' kick of 1.2 mV within
 about 0.4 us, so the output 0.15 us after AZ opens still carries it (6.1 mV at
 ff_hot_low) while the read does not; the held-point gain, printed as gain_held,
 is 3.9226 at ff_hot_low against 3.9499 over the dark row.
+
+With VREF through 400 kOhm and 50 fF a column, the output of a full-scale row
+is still more than 0.1 % from its final value at the read at tt, ss_cold and
+ss_hot, and moves on after it. The channel gain of section 4 taken with that
+source (``vocm_source``) includes this error.
 
 Larger source resistors were tried in the same bench (``signoff sim`` of
 ``vocm_source`` with ``--at rshare=...`` and ``rshare_ref=...``, extracted OTA,
@@ -820,8 +853,9 @@ The curves are drawn by ``python3 doc/plots.py``, which runs each bench with
 .. figure:: noise.png
 
    Differential output noise density in the gain phase at tt and 105 C, with
-   the column-referred estimate (doc/plots.py, ``signoff sim`` noise,
-   extracted OTA). The estimate comes from .noise, because ngspice has no
+   the diffusion floating, and the column-referred estimate, .noise plus kT/C
+   without the leakage term (doc/plots.py, ``signoff sim`` noise, extracted
+   OTA). The estimate comes from .noise, because ngspice has no
    periodic noise analysis.
 
 .. figure:: linearity.png

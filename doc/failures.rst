@@ -494,3 +494,39 @@ and ota_ac over seeds 1 to 40 at the three corners found one dead draw in them
 meet it; it stays in signoff/pending. These runs were made with the row timing
 of before entry 40; ``make mismatch`` with today's timing and the hold gives every
 sample live too (section 4 of the datasheet).
+
+42. A noise estimate with the diffusion held, and two conditions left unstated
+------------------------------------------------------------------------------
+
+The noise deck took its operating point with RST high, so the reset device held
+the floating diffusion and the follower's gate sat at AC ground, while in a row
+the diffusion floats from RST's fall through both samples. Its comment took the
+held diffusion to make the estimate high; it made it low. At ss_hot, 105 C,
+extracted OTA, the gain phase gave 141.5 uV held and 181.9 uV floating. The deck
+now runs its transient first, with the diffusion released at 0.5 us, then turns
+RST off and holds the diffusion for the DC point only through a noiseless 1 GH
+inductor at the level that the transient reached (1.47 V at ss_hot, against
+1.62 V under the reset device). 1 TH gave the same figure within 0.1 uV. In the
+transient the hold's branch is 1 nH and 1e15 Ohm and carries at most 0.15 fA.
+The row's figure is now the specification's estimate, .noise plus kT/C, 287.0 to
+289.7 uV. The sum with the leakage's shot noise is printed as
+column_noise_leak_uv and gates nothing: 386.0 to 398.8 uV with the OTA
+extracted, and 401.3 uV at ff_cold with its schematic (``signoff sim`` of
+``noise``, five corners at 105 C).
+
+The datasheet's settling to 0.1 % by the read held only with VREF driven
+stiffly. Plain ngspice runs of copies of the ``vocm_source`` deck, a full-scale
+row run on to 10.5 us, put the read at tt 1.47 mV below the output at 10.5 us
+with VREF through 400 kOhm and 50 fF, against 0.30 mV through 1 kOhm, and at
+ss_cold 1.90 against 0.27 mV; at ss_hot the read sat 2.8 mV below that of the
+1 kOhm source. Cs_ref's charge pulled VREF 52 mV (tt) and 58 mV (ss_cold) below
+0.8 V. Copies of the ``dark`` deck with VOCM and VREF through 400 kOhm and
+50 fF drifted 0.49 mV/us at ss_cold (0.025 through 1 kOhm) and read 1.09 mV at
+ff_cold (0.15 mV); at ss_cold the read was 0.25 mV (0.27 mV). The datasheet now
+names the stiff VREF in section 5 and the 400 kOhm case in sections 4, 5 and
+7.1.
+
+The load on each output had a typical of 1 pF and no minimum, but the
+common-mode loop relies on it: a copy of the ``stability`` deck at ss_cold with
+the 1 pF loads taken out left a common-mode margin of 27.2 deg in the gain phase,
+against 59.1 deg. The datasheet and README now give 1 pF as the least load.

@@ -71,7 +71,7 @@ The channel's pins are listed below.
 | VOCM | input | output common-mode reference, 0.8 V, to the error amplifier through a low-pass |
 | VREF | input | reference side's sampling level, 0.8 V, carries Cs_ref's charge |
 | IBIAS | input | bias current, 1 uA into the pin |
-| OUTP, OUTN | output | differential output, 1 pF per side |
+| OUTP, OUTN | output | differential output, loaded by at least 1 pF per side |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 The pixel is outside the channel. Its reset and follower drains sit on their own
@@ -99,7 +99,8 @@ given. The channel's datasheet, with its curves, is [doc/datasheet.rst](doc/data
 | Phase margin, common mode | at least 45 deg | 59.1 deg | ss_cold | extracted OTA | stability |
 | Output common mode | at most 30 mV | 0.59 mV | ff_cold | extracted OTA | output_cm |
 | Output common mode, mismatch | at most 30 mV | 7.5 mV (sigma 3.1 mV) | tt, 20 samples | extracted OTA | output_cm |
-| Column noise at 105 C (estimate), with the diffusion's leakage | at most 400 uV | 361 uV | ff_cold | extracted OTA | noise |
+| Column noise at 105 C (estimate, .noise plus kT/C) | at most 400 uV | 289.7 uV | ff_cold | extracted OTA | noise |
+| Column noise at 105 C, the estimate with the diffusion's leakage added | none, gates nothing | 398.8 uV | ff_cold | extracted OTA | noise |
 | Power, VDD and the column's share of VDD_PIX | at most 110 uW | 101.9 uW | tt | extracted OTA | power |
 | Channel gain, typical | 3.94 to 4.06 | 3.9684 | tt | extracted OTA | channel |
 | Channel gain | 3.94 to 4.06 | 3.9529 to 3.9744 | ff_hot_low, ss_cold | extracted OTA | channel |
@@ -127,10 +128,13 @@ The OTA alone, in `signoff run signoff/ota.toml`, passes DRC in the kit's
 KLayout deck and Magic's full rules, matches its schematic in LVS, and has a DC
 gain of 59.2 to 62.0 dB over the four corners of its configuration (worst at
 ff_cold, run ota_ac, extracted). The noise figure is an estimate from .noise in
-the gain phase plus the kT/C terms of the two samples and the shot noise of the
-charge that the floating diffusion leaks from the reset sample to the read
-(36 electrons at 105 C over the row timing's 2.7 us, 258 to 274 uV of the
-total), because ngspice has no periodic noise analysis. Every configuration
+the gain phase, with the reset device off and the floating diffusion held for
+its DC point only, plus the kT/C terms of the two samples, because ngspice has
+no periodic noise analysis. The shot noise of the charge that the diffusion
+leaks from the reset sample to the read (36 electrons at 105 C over the row
+timing's 2.7 us, 258 to 274 uV) is added in a second figure, which gates
+nothing: 386.0 to 398.8 uV with the OTA extracted, and 401.3 uV at ff_cold with
+its schematic (`signoff sim` of noise with `--schematic`), over 400 uV. Every configuration
 simulates with gmin at 1e-15, so that junction leakage is the kit's own. The sigma of the output common mode is taken of the
 signed error over the 20 samples. The channel model is the real-number
 SystemVerilog model model/levra_channel.sv, run in Icarus. The model bench
