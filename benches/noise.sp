@@ -135,7 +135,6 @@ wrdata noise_spectrum.txt noise1.onoise_spectrum
 setplot noise2
 let select_uv = 1e6*onoise_total.m.xpix.xsel.msky130_fd_pr__nfet_g5v0d10v5
 let reset_uv = 1e6*onoise_total.m.xpix.xrst.msky130_fd_pr__nfet_g5v0d10v5
-let follower_uv = 1e6*onoise_total.m.xpix.xsf.msky130_fd_pr__nfet_01v8_lvt
 let gain_phase_uv = 1e6*onoise_total/4
 * shares of the gain phase's output noise power: the column source's reference
 * diode, its three sinks and the pixel's follower
@@ -166,7 +165,6 @@ echo "leak_electrons = $&leak_electrons"
 echo "leak_uv = $&leak_uv"
 echo "select_out_uv = $&select_uv"
 echo "reset_out_uv = $&reset_uv"
-echo "follower_out_uv = $&follower_uv"
 echo "reference_share_pct = $&reference_pct"
 echo "sinks_share_pct = $&sinks_pct"
 echo "follower_share_pct = $&follower_pct"

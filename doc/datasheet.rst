@@ -470,7 +470,8 @@ the gain of 4. In the .noise run the reset device is off and the diffusion
 floats, as it does from RST's fall through both samples, so the follower's gate
 is not at AC ground; a noiseless inductor holds the diffusion at the level that
 it reaches once released (1.47 V at ss_hot) for the DC point only. At ss_hot
-the gain phase gives 182 uV (counted twice) and kT/C 127 uV, 287 uV in all.
+the gain phase gives 182 uV (counted twice) and kT/C 127 uV, 287 uV in all
+(``noise``, extracted OTA).
 The column source's reference diode in the bias generator carries 48 % of the
 gain phase's noise power there, the column source's three sinks 16 % and the
 pixel's follower 9 %.
@@ -494,7 +495,9 @@ differential output at the read of a dark row, and its drift, the slope just
 after the read, which a later read would add. Both are taken with VREF
 through 1 kOhm. With a column's share of 400 kOhm on VREF (section 7.1) the
 drift at -40 C is larger, and so is the dark output at ff_cold, because VREF is
-still returning from Cs_ref's charge at the read.
+still returning from Cs_ref's charge at the read (plain ngspice runs of copies
+of the ``dark`` deck at ss_cold and ff_cold, extracted OTA, Design failures,
+entry 42).
 
 The gain with each output 0.5 V from VOCM is under the
 design's budget of 55 dB at tt, ss_hot and ff_hot_low, which the design review
@@ -688,7 +691,10 @@ is 3.9226 at ff_hot_low against 3.9499 over the dark row.
 With VREF through 400 kOhm and 50 fF a column, the output of a full-scale row
 is still more than 0.1 % from its final value at the read at tt, ss_cold and
 ss_hot, and moves on after it. The channel gain of section 4 taken with that
-source (``vocm_source``) includes this error.
+source (``vocm_source``) includes this error. The comparison comes from plain
+ngspice runs of copies of the ``vocm_source`` deck with VREF through 400 kOhm
+and through 1 kOhm, run on to 10.5 us, extracted OTA (Design failures,
+entry 42).
 
 Larger source resistors were tried in the same bench (``signoff sim`` of
 ``vocm_source`` with ``--at rshare=...`` and ``rshare_ref=...``, extracted OTA,
